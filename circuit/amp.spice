@@ -1,0 +1,22 @@
+.subckt amp x vo g2 vdd vss
+
+* diffusion per finger strip 0.29 um long: drains nf/2 strips, sources nf/2+1, each
+* strip W/nf wide, perimeter 2*(W/nf+0.29)
+
+* GAIN PAIR
+* 20 unit fingers each, about 22.5 uA a finger at tt so Ro is near 118 Ohm
+XM1 vo x vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=20
++ ad=11.6 as=12.76 pd=85.8 ps=94.38
+XM2 vdd g2 vo vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=20
++ ad=11.6 as=12.76 pd=85.8 ps=94.38
+
+* DUMMIES
+XMD1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMD2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* WIRING
+Cwx x vss 25f     $ wire
+Cwvo vo vss 20f   $ wire
+.ends amp

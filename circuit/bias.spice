@@ -1,0 +1,74 @@
+* Junctions: each finger owns a 0.29 um diffusion strip on either side,
+* so ad = as = 0.29 W and pd = ps = 2 (W + 0.29 nf), with W the total width.
+
+.subckt bias ibias en pd g2 xq nbias pbias vdd vss
+
+* ENABLE BUFFERS
+XIA1 pdi en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIA2 pdi en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIB1 eni pdi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIB2 eni pdi vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIC1 pd eni vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ drives both followers' clamps
+XIC2 pd eni vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* REFERENCE INPUT AND NBIAS
+* A subcircuit cannot short two ports, so a short poly link joins the pin to the nbias diode.
+XRL ibias nbias vss sky130_fd_pr__res_high_po w=1.41 l=4.3                                      $ about 1 kOhm, 10 mV at 10 uA
+XMN0 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ unit of the followers' sinks, carries the reference
+XCN0 vss nbias vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58        $ about 1.5 pF
+CWN nbias vss 40f                                                                                $ wire
+
+* WIDE PFET MIRROR
+* pw runs near weak inversion (0.25 uA per 2 um finger), so its outputs need only about 0.1 V.
+* Their cascodes take pbias as gate: the long pbias diode has about 0.3 V more Vsg than a wide L=0.5 pfet.
+XMN1 pw nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ 10 uA, same unit as the reference
+XMP0 pws pw vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=40 ad=23.2 as=23.2 pd=183.2 ps=183.2   $ 40 fingers at 0.25 uA
+XMPC0 pw pbias pws vdd sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=40 ad=23.2 as=23.2 pd=183.2 ps=183.2 $ gives the diode the outputs' Vsd
+CWP pw vss 40f                                                                                   $ wire
+
+* WIDE NFET LINE AND PBIAS
+* The pbias sink sees only 0.15 V at ss_cold (pbias diode Vsg 1.47 V), so it runs in weak inversion.
+* The nw feed must not be cascoded from pbias: that closes a loop with a stable state at pbias = vdd.
+XMP1 nw pw vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=0.5 nf=9 ad=5.22 as=5.22 pd=41.22 ps=41.22     $ 9 fingers: no cascode, so it runs at 1.2 V more Vsd than pw
+XMN2 nw nw vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8          $ 0.25 uA per finger, L=4 against DIBL
+XMN3 pbias nw vss vss sky130_fd_pr__nfet_01v8 W=80 L=4 nf=40 ad=23.2 as=23.2 pd=183.2 ps=183.2   $ 10 uA
+XMP2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ unit of the followers' sources
+XCP0 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58         $ about 1.5 pF
+CWB pbias vss 40f                                                                                $ wire
+
+* G2 REPLICA
+* No cascode fits: g2 sits 0.13 V under vdd at tt. At ss_cold the stack needs 1.78 V,
+* so g2 rests about 10 mV under vdd and the stack carries only about 5 uA.
+XMP3 g2 pw vdd vdd sky130_fd_pr__pfet_01v8 W=200 L=0.5 nf=100 ad=58 as=58 pd=458 ps=458          $ 25 uA
+XMA1 g2 g2 r vss sky130_fd_pr__nfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ M2 finger, body on vss as in the array
+XMA2 r r vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ follower input level, 42 uA as Ma
+* The lower finger must run at Ma's 42 uA while the M2 finger keeps M2's 22.5 uA, so r takes the difference.
+XMP5 rs pw vdd vdd sky130_fd_pr__pfet_01v8 W=136 L=0.5 nf=68 ad=39.44 as=39.44 pd=311.44 ps=311.44  $ 17 uA
+XMPC5 r pbias rs vdd sky130_fd_pr__pfet_01v8 W=136 L=0.5 nf=68 ad=39.44 as=39.44 pd=311.44 ps=311.44
+* Six 1.57 pF MOS caps (9.4 pF) hold M2's gate as AC ground and still settle within 0.8 us of en.
+XCG1 vss g2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCG2 vss g2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCG3 vss g2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCG4 vss g2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCG5 vss g2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCG6 vss g2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+CWG g2 vss 60f                                                                                   $ wire
+
+* XQ REPLICA
+XMP4 xqs pw vdd vdd sky130_fd_pr__pfet_01v8 W=180 L=0.5 nf=90 ad=52.2 as=52.2 pd=412.2 ps=412.2  $ 22.5 uA
+XMPC4 xq pbias xqs vdd sky130_fd_pr__pfet_01v8 W=180 L=0.5 nf=90 ad=52.2 as=52.2 pd=412.2 ps=412.2
+XMA3 xq xq vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ M1 finger
+XCQ1 vss xq vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58        $ 2.9 pF with XCQ2
+XCQ2 vss xq vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+CWQ xq vss 40f                                                                                   $ wire
+
+* POWER-DOWN CLAMPS
+XKN0 nbias pdi vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ also sinks a live reference
+XKN1 nw pdi vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKP0 pbias eni vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKP1 pw eni vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKG0 g2 pdi vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKG1 r pdi vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKQ0 xq pdi vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends bias

@@ -1,0 +1,57 @@
+* Junctions are estimated from the fingers: 0.29 um diffusion strips, nf/2 drain and nf/2+1 source
+* strips for even nf, (nf+1)/2 of each for odd nf, perimeter 2*(W/nf + 0.29) per strip.
+
+* The loop is split between drive (regulating amplifier output) and gate (cascode gate) so that a
+* stability bench can insert its probe there. follower ties the two together.
+.subckt follower_core in out hold pd nbias pbias vdd vss drive gate
+
+* REGULATING AMPLIFIER
+Xma drive in vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one amplifier unit finger sets the input level
+Xmload drive pload vdd vdd sky130_fd_pr__pfet_01v8 W=192 L=0.5 nf=8 ad=27.84 as=34.8 pd=194.32 ps=242.9 ; 4 x the local diode, 40 uA, so Ma matches M1's current density
+
+* The load has only about 0.12 V below vdd at ss, 1.62 V, -40 C (the cascode gate sits near
+* 1.50 V), so it runs in weak inversion from its own line. A pbias mirror (L=2) has a Vdsat of
+* 0.29 V there and would run in triode, with an estimated loop gain near 5.
+Xmpdiode pload pload vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=0.5 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16
+Xmpsink pload nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one nbias unit, 10 uA
+
+* COMPENSATION
+* The zero at about 1/(2 pi 17k 0.34p) sits near the pole of the input node with 10 to 17 pF on it.
+Xrz drive comp vss sky130_fd_pr__res_high_po w=0.35 l=18 mult=1
+Xcc comp vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13 mult=1
+
+* CASCODE, ISOLATED P-WELL
+Xmc d gate in in sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06 ; wide and short for low Vgs and high gm
+
+* CURRENT SOURCES
+Xmsink in nbias vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 ; 6 nbias units, 60 uA
+Xmsource d pbias vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=2 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 ; 16 pbias units, 160 uA
+
+* HOLD SWITCHES, ISOLATED P-WELLS
+* The output switch has only 0.1 V of overdrive at ss, 1.62 V, -40 C. It is sized to stay in triode
+* at 100 uA, because a saturated switch cascodes the load and raises the input resistance.
+Xmout d holdb out out sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+Xmdump d hold dump dump sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+Xmdiode dump dump vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; copy of the output load
+
+* HOLD INVERTER
+Xminvp holdb hold vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xminvn holdb hold vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* POWER-DOWN CLAMP
+Xmclamp in pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WIRE LOADS
+Cwin in vss 30f ; wire
+Cwdrive drive vss 10f ; wire
+Cwgate gate vss 10f ; wire
+Cwcomp comp vss 5f ; wire
+Cwd d vss 15f ; wire
+Cwdump dump vss 5f ; wire
+Cwpload pload vss 5f ; wire
+Cwholdb holdb vss 3f ; wire
+.ends follower_core
+
+.subckt follower in out hold pd nbias pbias vdd vss
+Xcore in out hold pd nbias pbias vdd vss gate gate follower_core
+.ends follower

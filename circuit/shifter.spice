@@ -1,0 +1,24 @@
+.subckt shifter iin iap1 iap2 ibias t0 t1 t2 t3 en hold vdd vss
+
+* CORE
+Xamp iin vo g2 vdd vss amp
+Xnetwork iin vo cf1 cf2 xq t0 t1 t2 t3 vss network
+
+* FOLLOWERS
+Xfollower1 cf1 iap1 hold pd nbias pbias vdd vss follower
+Xfollower2 cf2 iap2 hold pd nbias pbias vdd vss follower
+
+* BIAS
+Xbias ibias en pd g2 xq nbias pbias vdd vss bias
+
+* WIRING ESTIMATE
+Cwire_iin iin vss 40f     ; X runs across the core to M1, R1 and the C1 bank
+Cwire_vo vo vss 40f
+Cwire_cf1 cf1 vss 30f
+Cwire_cf2 cf2 vss 30f
+Cwire_g2 g2 vss 20f
+Cwire_xq xq vss 20f
+Cwire_nbias nbias vss 30f
+Cwire_pbias pbias vss 30f
+Cwire_pd pd vss 15f
+.ends shifter
