@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/impart_shift.toml
-BENCHES := ac match tran power pd wake noise startup
+BENCHES := ac match tran power pd wake noise stab startup
 CORNER ?= tt
 
 .PHONY: all sequencer check test signoff table blocks clean
@@ -32,7 +32,9 @@ signoff: all
 
 # WHOLE CIRCUIT AT ONE CORNER
 table: all
+	$(PYTHON) -m pip install -q numpy scipy
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+	$(PYTHON) scripts/results_table.py $(CORNER) $(BENCHES)
 
 blocks: all
 	@for bench in amp_block network_block follower_block bias_block sequencer_block; do \

@@ -98,7 +98,7 @@ echo "split_dev_deg = $&splitdev"
 let k = 0
 while k < 16
   let fk = f0s[k]/1e6
-  echo "f0_code$&k""_mhz = $&fk"
+  echo "f0_mhz_code$&k = $&fk"
   let k = k + 1
 end
 .endc

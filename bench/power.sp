@@ -31,12 +31,13 @@ Xdut iin iap1 iap2 ibias t0 t1 t2 t3 clk rst_n wake ready vdd 0 impart_shift
 
 .control
 set num_threads=1
-save i(vdd) v(ready)
+save i(vdd) v(vdd) v(ready)
 tran 2n 6.5u
 * three input periods, after ready at about 2.8 us
 meas tran idd avg i(vdd) from=4.2273u to=6.5u
 meas tran tready when v(ready)=0.9 rise=1
-let active = -1e3*idd*vdd
+meas tran supply find v(vdd) at=6u
+let active = -1e3*idd*supply
 echo "active_mw = $&active"
 .endc
 .end

@@ -50,10 +50,10 @@ Xcopy iin_copy iap1_copy iap2_copy ibias_copy t0 t1 t2 t3 en_copy hold_copy vdd_
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(phase) v(ready) i(vsense1) i(vsense2) i(vsense1_copy) i(vsense2_copy)
+save v(vdd) v(phase) v(ready) i(vsense1) i(vsense2) i(vsense1_copy) i(vsense2_copy)
 tran 2n 6u 0 2n
+meas tran supply_v find v(vdd) at=6u
 linearize v(phase) v(ready) i(vsense1) i(vsense2) i(vsense1_copy) i(vsense2_copy)
 wrdata wake.dat v(phase) v(ready) i(vsense1) i(vsense2) i(vsense1_copy) i(vsense2_copy)
-echo "supply_v = $&vdd"
 .endc
 .end

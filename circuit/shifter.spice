@@ -1,12 +1,14 @@
-.subckt shifter iin iap1 iap2 ibias t0 t1 t2 t3 en hold vdd vss
+* The followers' loops are brought out as drive and gate pins so that the stability bench can
+* break them in circuit. shifter ties each pair together.
+.subckt shifter_core iin iap1 iap2 ibias t0 t1 t2 t3 en hold vdd vss drive1 gate1 drive2 gate2
 
 * CORE
 Xamp iin vo g2 vdd vss amp
 Xnetwork iin vo cf1 cf2 xq t0 t1 t2 t3 vss network
 
 * FOLLOWERS
-Xfollower1 cf1 iap1 hold pd nbias pbias vdd vss follower
-Xfollower2 cf2 iap2 hold pd nbias pbias vdd vss follower
+Xfollower1 cf1 iap1 hold pd nbias pbias vdd vss drive1 gate1 follower_core
+Xfollower2 cf2 iap2 hold pd nbias pbias vdd vss drive2 gate2 follower_core
 
 * BIAS
 Xbias ibias en pd g2 xq nbias pbias vdd vss bias
@@ -21,4 +23,8 @@ Cwire_xq xq vss 20f
 Cwire_nbias nbias vss 30f
 Cwire_pbias pbias vss 30f
 Cwire_pd pd vss 15f
+.ends shifter_core
+
+.subckt shifter iin iap1 iap2 ibias t0 t1 t2 t3 en hold vdd vss
+Xcore iin iap1 iap2 ibias t0 t1 t2 t3 en hold vdd vss gate1 gate1 gate2 gate2 shifter_core
 .ends shifter

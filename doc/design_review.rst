@@ -34,7 +34,7 @@ The table keeps each fault that held, its fix and what covers it now.
      - At ss_cold the follower inputs sit at 0.75 V and a cascode with its body on vss needs 1.56 to 1.62 V on its gate, so the loop saturates and Rp rises toward 400 Ohm.
      - high
      - Cascode nfets in isolated p-wells with body tied to source, and at least 90 uA DC in each output.
-     - ``follower_block`` at ss_cold prints Rp to 5 MHz and the cascode gate; ``ac`` at ss_cold.
+     - ``follower_block`` and ``ac`` at ss_cold; the follower bench prints Rp to 5 MHz. The operating point listing the cascode gate and the pull-up's Vds against its Vdsat is not run yet.
    * - DR-5
      - nfet trim switches with body on vss have 0 to 0.07 V of overdrive at ss_cold, so their on-resistance is 5 to 8 times the tt value.
      - medium

@@ -39,6 +39,25 @@ def read_cells(path):
     return cells
 
 
+def with_junctions(parameters):
+    """Add drain and source junctions from the width, as one 0.29 um diffusion strip on each side.
+
+    The kit's cell netlist gives none, and ngspice would take them as zero. Sizes there are in
+    scaled units (w=650000u is 0.65 um under the kit's scale of 1e-6), so the estimates are too."""
+    names = {word.split("=", 1)[0].lower() for word in parameters}
+    if names & {"ad", "as", "pd", "ps"}:
+        return parameters
+    width = next((word.split("=", 1)[1] for word in parameters if word.lower().startswith("w=")), None)
+    if width is None:
+        fail(f"device without a width: {' '.join(parameters)}")
+    match = re.fullmatch(r"([0-9.eE+-]+)(u?)", width)
+    if not match:
+        fail(f"unreadable width {width}")
+    microns = float(match.group(1)) * (1e-6 if match.group(2) else 1)
+    area, perimeter = 0.29 * microns, 2 * (microns + 0.29)
+    return [*parameters, f"ad={area:.4g}", f"as={area:.4g}", f"pd={perimeter:.4g}", f"ps={perimeter:.4g}"]
+
+
 def net_name(verilog_net):
     """Turn a Verilog net (escaped or bit-selected) into a SPICE node name."""
     net = verilog_net.strip().lstrip("\\").strip()
@@ -103,6 +122,7 @@ def main():
         "",
         ".subckt sequencer " + " ".join(PORTS),
     ]
+    fanout = {}
     for cell, instance, connections in instances:
         if cell not in cells:
             fail(f"unknown cell {cell} (instance {instance})")
@@ -121,6 +141,10 @@ def main():
         if extra:
             fail(f"instance {instance} connects pins {sorted(extra)} that {cell} does not have")
 
+        for pin, net in connections.items():
+            if net.strip():
+                fanout[find(net_name(net))] = fanout.get(find(net_name(net)), 0) + 1
+
         lines.append(f"* {instance} {cell}")
         for words in devices:
             parameters = [i for i, word in enumerate(words) if "=" in word]
@@ -128,7 +152,11 @@ def main():
                 fail(f"{cell}: cannot inline device line '{' '.join(words)}'")
             model = parameters[0] - 1
             terminals = [nodes.get(word, f"{instance}_{word}") for word in words[1:model]]
-            lines.append(" ".join([f"X{instance}_{words[0][1:]}", *terminals, *words[model:]]))
+            lines.append(" ".join([f"X{instance}_{words[0][1:]}", *terminals, words[model], *with_junctions(words[model + 1:])]))
+    # Wire estimate before placement: 2 fF a net and 1 fF for each pin on it
+    lines.append("* wire")
+    for net, pins in sorted(fanout.items()):
+        lines.append(f"Cwire_{net} {net} vss {2 + pins}f")
     lines += [".ends sequencer", ""]
 
     OUTPUT.write_text("\n".join(lines))
