@@ -56,9 +56,37 @@ The rows that no bench measures yet, and every figure missed at a corner, stand 
 | seq_hold | flow.hold_slack_ns | not measured | ns | at least 0 | no bench yet |
 | seq_route | flow.route_violations | not measured |  | at most 0 | no bench yet |
 
-At ss_cold and ff_hot the same benches were run once each with `signoff sim ... --corner ss_cold` (and `ff_hot`) while designing.
-Every binding row was met there except ripple_ap1 at ss_cold (-0.67 dB), which is listed in `signoff/pending` with its cause in `doc/failures.md`.
-The trim search chose code 2 at ss_cold and code 13 at ff_hot.
+### Corners
+
+The whole `signoff run signoff/impart_shift.toml` of `bash .ci/run` on a clean clone gave the figures below (schematic, every block as transistors).
+Its verdict is SIGNOFF OPEN: every binding row is met at the three corners except ripple_ap1 at ss_cold, and the rows that no bench measures yet are open.
+The mismatch figure is the mean less and plus 3 sigma of 30 fixed-seed samples at tt.
+
+| Row | Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| f0_trim | % | -1.091 | -0.9162 | 0.05447 |
+| trim_code (stretch) |  | 7 | 2 | 13 |
+| trim_span |  | 1.916 | 1.925 | 1.905 |
+| ripple_ap1 | dB | -0.1205 | -0.6749 | -0.0364 |
+| ripple_ap2 | dB | -0.2025 | -0.02628 | -0.3598 |
+| split | deg | -0.3489 | 2.565 | -1.181 |
+| mismatch | dB | -0.0564 to 0.06521 |  |  |
+| active_power | mW | 1.673 |  |  |
+| pd_current | uA | 0.001682 |  |  |
+| wake | us | 2.386 | 2.386 | 2.386 |
+| ready_after_settle | us | 0.2107 | 0.212 | 0.2106 |
+| function_tt | deg | -90.32 |  |  |
+| function_split | deg | -1.125 | 1.633 | -1.202 |
+| function_gain | dB | -0.8638 | -0.8579 | -0.8522 |
+| thd_ap1 (stretch) | dB | -38.39 | -36.36 | -40.46 |
+| thd_ap2 (stretch) | dB | -31.54 | -27.89 | -35.89 |
+| noise_ap1 (stretch) | pA/rtHz | 90.42 | 77.58 | 94.67 |
+| noise_ap2 (stretch) | pA/rtHz | 89.22 | 79.21 | 92.92 |
+| stability_cf1 | deg | 64.67 | 102.3 | 70.39 |
+| stability_cf2 | deg | 72.86 | 89.2 | 68.68 |
+| startup | us | 1.635 | 1.715 | 1.63 |
+
+The power, pd and match benches also ran once at the other corners with `signoff sim`, where no row judges them: 1.20 mW and 2.04 mW active, 0.0005 uA and 0.15 uA in power-down, and 0.030 dB and -0.009 dB of nominal mismatch (no random draw), at ss_cold and ff_hot.
 
 ## Pins
 
