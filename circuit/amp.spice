@@ -4,7 +4,8 @@
 * strip W/nf wide, perimeter 2*(W/nf+0.29)
 
 * GAIN PAIR
-* 20 unit fingers each, about 22.5 uA a finger at tt so Ro is near 118 Ohm
+* 20 unit fingers each, sized for 22.5 uA a finger (Ro near 118 Ohm). In the whole circuit at tt
+* X lands lower and M1 carries about 17 uA a finger.
 XM1 vo x vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=20
 + ad=11.6 as=12.76 pd=85.8 ps=94.38
 XM2 vdd g2 vo vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=20

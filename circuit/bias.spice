@@ -37,7 +37,7 @@ XCP0 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 
 CWB pbias vss 40f                                                                                $ wire
 
 * G2 REPLICA
-* No cascode fits: g2 sits 0.13 V under vdd at tt. At ss_cold the stack needs 1.78 V,
+* No cascode fits: g2 sits about 0.1 V under vdd at tt. At ss_cold the stack needs 1.78 V,
 * so g2 rests about 10 mV under vdd and the stack carries only about 5 uA.
 XMP3 g2 pw vdd vdd sky130_fd_pr__pfet_01v8 W=200 L=0.5 nf=100 ad=58 as=58 pd=458 ps=458          $ 25 uA
 XMA1 g2 g2 r vss sky130_fd_pr__nfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ M2 finger, body on vss as in the array
