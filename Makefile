@@ -1,11 +1,27 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+PYEDA ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIG := signoff/impart_shift.toml
 BENCHES := ac match tran power pd wake noise stab startup
 CORNER ?= tt
 
-.PHONY: all sequencer check test signoff table blocks clean
+.PHONY: all sequencer layout pictures check test signoff table blocks crossings dr_runs clean
 
-all: sequencer
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := amp network
+
+all: sequencer layout
+
+# DRAWN CORE
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl circuit/%.spice
+	mkdir -p build/gds
+	$(MAGIC) layout/$*.tcl > build/gds/$*.log 2>&1 || (tail -20 build/gds/$*.log; exit 1)
+	test -s $@
+
+pictures: layout
+	$(PYEDA) scripts/layout_png.py
 
 # SEQUENCER NETLIST
 sequencer: circuit/sequencer.spice
@@ -20,14 +36,16 @@ circuit/sequencer.spice: build/rtl/sequencer_syn.v scripts/sequencer_spice.py
 # TESTS AND SIGN-OFF
 check: all
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@status=0; for config in signoff/amp.toml signoff/network.toml $(CONFIG); do \
+		signoff run $$config || status=1; done; \
+		echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	signoff run signoff/amp.toml
+	signoff run signoff/network.toml
 	signoff run $(CONFIG)
 
 # WHOLE CIRCUIT AT ONE CORNER
@@ -39,6 +57,26 @@ table: all
 blocks: all
 	@for bench in amp_block network_block follower_block bias_block sequencer_block; do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+# CROSSINGS, OUTSIDE CI
+CROSSINGS := ss_hot_rc_high ss_hot_rc_low ss_cold_rc_low ff_cold_rc_low ff_cold_rc_high ff_hot_low_supply
+CROSSING_BENCHES := ac amp_block network_block follower_block bias_block sequencer_block
+
+crossings: all
+	mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim records/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.txt 2>&1 \
+			|| { tail -5 build/crossings/$$bench.$$corner.txt; exit 1; }; \
+		grep -E "^($$bench |row )" build/crossings/$$bench.$$corner.txt; done; done
+	$(PYTHON) scripts/crossings_table.py
+
+# DESIGN-REVIEW OPERATING POINTS, OUTSIDE CI
+RECORD_CORNERS := tt ss_cold ff_hot tt_low_supply tt_high_supply
+
+dr_runs: all
+	@for corner in $(RECORD_CORNERS); do signoff sim records/design_review.toml dr3_op --corner $$corner | grep -E "^dr3_op" || exit 1; done
+	signoff sim records/design_review.toml dr2_pd --corner tt | grep -E "^dr2_pd"
+	cat build/signoff/design_review.sim.dr2_pd/spec/dr2_pd/tt/post.log
 
 clean:
 	rm -rf build

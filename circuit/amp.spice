@@ -4,11 +4,12 @@
 * strip W/nf wide, perimeter 2*(W/nf+0.29)
 
 * GAIN PAIR
-* 20 unit fingers each, sized for 22.5 uA a finger (Ro near 118 Ohm). In the whole circuit at tt
-* X lands lower and M1 carries about 17 uA a finger.
+* 20 unit fingers each, about 16 uA a finger in the core (Ro 155 to 195 Ohm over the corners).
+* M2 sits in its own isolated p-well with its body on vo, so neither device has body effect and
+* beta = gm1/(gm2 + gds1 + gds2) stays near 0.95 at every corner.
 XM1 vo x vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=20
 + ad=11.6 as=12.76 pd=85.8 ps=94.38
-XM2 vdd g2 vo vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=20
+XM2 vdd g2 vo vo sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=20
 + ad=11.6 as=12.76 pd=85.8 ps=94.38
 
 * DUMMIES
@@ -17,7 +18,4 @@ XMD1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=2
 XMD2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* WIRING
-Cwx x vss 25f     $ wire
-Cwvo vo vss 20f   $ wire
 .ends amp

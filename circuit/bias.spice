@@ -1,7 +1,7 @@
 * Junctions: each finger owns a 0.29 um diffusion strip on either side,
 * so ad = as = 0.29 W and pd = ps = 2 (W + 0.29 nf), with W the total width.
 
-.subckt bias ibias en pd g2 xq nbias pbias vdd vss
+.subckt bias ibias en pd g2 xq nbias pbias feed vdd vss
 
 * ENABLE BUFFERS
 XIA1 pdi en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -28,23 +28,21 @@ CWP pw vss 40f                                                                  
 
 * WIDE NFET LINE AND PBIAS
 * The pbias sink sees only 0.15 V at ss_cold (pbias diode Vsg 1.47 V), so it runs in weak inversion.
+* The line runs at 40 uA so that it slews the followers' filter caps within the hold time.
 * The nw feed must not be cascoded from pbias: that closes a loop with a stable state at pbias = vdd.
 XMP1 nw pw vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=0.5 nf=9 ad=5.22 as=5.22 pd=41.22 ps=41.22     $ 9 fingers: no cascode, so it runs at 1.2 V more Vsd than pw
-XMN2 nw nw vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8          $ 0.25 uA per finger, L=4 against DIBL
-XMN3 pbias nw vss vss sky130_fd_pr__nfet_01v8 W=80 L=4 nf=40 ad=23.2 as=23.2 pd=183.2 ps=183.2   $ 10 uA
-XMP2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ unit of the followers' sources
+XMN2 nw nw vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8          $ 0.25 uA per finger
+XMN3 pbias nw vss vss sky130_fd_pr__nfet_01v8 W=160 L=2 nf=160 ad=46.4 as=46.4 pd=412.8 ps=412.8  $ 40 uA, L=2 to keep the nw line's gate load small
+XMP2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32    $ a quarter of each follower's source
 XCP0 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58         $ about 1.5 pF
 CWB pbias vss 40f                                                                                $ wire
 
 * G2 REPLICA
-* No cascode fits: g2 sits about 0.1 V under vdd at tt. At ss_cold the stack needs 1.78 V,
-* so g2 rests about 10 mV under vdd and the stack carries only about 5 uA.
-XMP3 g2 pw vdd vdd sky130_fd_pr__pfet_01v8 W=200 L=0.5 nf=100 ad=58 as=58 pd=458 ps=458          $ 25 uA
-XMA1 g2 g2 r vss sky130_fd_pr__nfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ M2 finger, body on vss as in the array
-XMA2 r r vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ follower input level, 42 uA as Ma
-* The lower finger must run at Ma's 42 uA while the M2 finger keeps M2's 22.5 uA, so r takes the difference.
-XMP5 rs pw vdd vdd sky130_fd_pr__pfet_01v8 W=136 L=0.5 nf=68 ad=39.44 as=39.44 pd=311.44 ps=311.44  $ 17 uA
-XMPC5 r pbias rs vdd sky130_fd_pr__pfet_01v8 W=136 L=0.5 nf=68 ad=39.44 as=39.44 pd=311.44 ps=311.44
+* No cascode fits: the stack needs about 1.56 V at ss_cold, so XMP3 keeps only 57 mV there and
+* carries about 14 uA. Vo then sits within about 10 mV of cf1.
+XMP3 g2 pw vdd vdd sky130_fd_pr__pfet_01v8 W=140 L=0.5 nf=70 ad=40.6 as=40.6 pd=320.6 ps=320.6      $ 17.5 uA, near M1's finger current in the core
+XMA1 g2 g2 r r sky130_fd_pr__nfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ M2 finger in its own p-well, body on its source as in the array
+XMA2 r r vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ follower input level, one of Ma's fingers
 * Six 1.57 pF MOS caps (9.4 pF) hold M2's gate as AC ground and still settle within 0.8 us of en.
 XCG1 vss g2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCG2 vss g2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -53,6 +51,12 @@ XCG4 vss g2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=
 XCG5 vss g2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCG6 vss g2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 CWG g2 vss 60f                                                                                   $ wire
+
+* SOURCE FEED
+* Feeds X the 3.6 to 3.9 uA that the source's 200 kOhm draws, so R1 carries no DC and X sits on the
+* follower level. It assumes the source returns to vss at DC.
+XMP6 fs pw vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=0.5 nf=15 ad=8.7 as=8.7 pd=68.7 ps=68.7         $ 3.75 uA
+XMPC6 feed pbias fs vdd sky130_fd_pr__pfet_01v8 W=30 L=0.5 nf=15 ad=8.7 as=8.7 pd=68.7 ps=68.7
 
 * XQ REPLICA
 XMP4 xqs pw vdd vdd sky130_fd_pr__pfet_01v8 W=180 L=0.5 nf=90 ad=52.2 as=52.2 pd=412.2 ps=412.2  $ 22.5 uA

@@ -6,14 +6,14 @@
 .subckt follower_core in out hold pd nbias pbias vdd vss drive gate
 
 * REGULATING AMPLIFIER
-Xma drive in vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one amplifier unit finger sets the input level
+Xma drive in vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; two amplifier unit fingers at M1's density set the input level
 Xmload drive pload vdd vdd sky130_fd_pr__pfet_01v8 W=192 L=0.5 nf=8 ad=27.84 as=34.8 pd=194.32 ps=242.9 ; 4 x the local diode, 40 uA, so Ma matches M1's current density
 
 * The load has only about 0.12 V below vdd at ss, 1.62 V, -40 C (the cascode gate sits near
 * 1.50 V), so it runs in weak inversion from its own line. A pbias mirror (L=2) has a Vdsat of
 * 0.29 V there and would run in triode, with an estimated loop gain near 5.
 Xmpdiode pload pload vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=0.5 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16
-Xmpsink pload nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one nbias unit, 10 uA
+Xmpsink pload nbf vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one nbias unit, 10 uA
 
 * COMPENSATION
 * The zero at about 1/(2 pi 17k 0.34p) sits near the pole of the input node with 10 to 17 pF on it.
@@ -23,9 +23,34 @@ Xcc comp vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13 mult=1
 * CASCODE, ISOLATED P-WELL
 Xmc d gate in in sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06 ; wide and short for low Vgs and high gm
 
+* BIAS LINE FILTERS
+* The sources copy the lines' noise 6 and 16 times into the output, so each line is filtered:
+* pbias by 512 kOhm and 6.3 pF (50 kHz), nbias by 102 kOhm and 3.1 pF (510 kHz). The bypass
+* switches settle the lines while hold is high. The nbias switch has little overdrive at ss_cold,
+* so its filter must also settle on its own within a few hundred nanoseconds. The pbias cap is
+* large against Msource's gate-drain overlap, which kicks pbf when the output switch closes.
+Xrnbn0 nbias nbf vss sky130_fd_pr__res_high_po w=0.35 l=102
+Xcn0 vss nbf vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xcn1 vss nbf vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xbn nbias hold nbf nbf sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; isolated p-well and wide, because nbias sits near its threshold at ss_cold
+Xrpbn0 pbias pbn1 vss sky130_fd_pr__res_high_po w=0.35 l=102
+Xrpbn1 pbn1 pbn2 vss sky130_fd_pr__res_high_po w=0.35 l=102
+Xrpbn2 pbn2 pbn3 vss sky130_fd_pr__res_high_po w=0.35 l=102
+Xrpbn3 pbn3 pbn4 vss sky130_fd_pr__res_high_po w=0.35 l=102
+Xrpbn4 pbn4 pbf vss sky130_fd_pr__res_high_po w=0.35 l=102
+Xcp0 vdd pbf vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xcp1 vdd pbf vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xcp2 vdd pbf vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xcp3 vdd pbf vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xbp pbias hold pbf vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nfet, since pbias sits at 0.16 V at ss_cold
+* Half-size dummies on holdb take back the charge that the bypass switches inject at hold release,
+* which the filters would otherwise hold for several microseconds.
+Xdn nbf holdb nbf nbf sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xdp pbf holdb pbf vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * CURRENT SOURCES
-Xmsink in nbias vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 ; 6 nbias units, 60 uA
-Xmsource d pbias vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=2 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 ; 16 pbias units, 160 uA
+Xmsink in nbf vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 ; 6 nbias units, 60 uA
+Xmsource d pbf vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=2 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 ; four times the pbias diode, 160 uA
 
 * HOLD SWITCHES, ISOLATED P-WELLS
 * The output switch has only 0.1 V of overdrive at ss, 1.62 V, -40 C. It is sized to stay in triode

@@ -1,68 +1,64 @@
-.subckt network x vo cf1 cf2 xq t0 t1 t2 t3 vss
+.subckt network x vo cf1 cf2 xq t0 t1 t2 t3 vdd vss
 
 * R1, X TO CF2
-* res_high_po w=1.41 units of 2.4 kOhm, shared by R1 and R2
-XR1u0 x r1n1 vss sky130_fd_pr__res_high_po w=1.41 l=9.21
-XR1u1 r1n1 r1n2 vss sky130_fd_pr__res_high_po w=1.41 l=9.21
-XR1u2 r1n2 r1n3 vss sky130_fd_pr__res_high_po w=1.41 l=9.21
-XR1u3 r1n3 r1n4 vss sky130_fd_pr__res_high_po w=1.41 l=9.21
-XR1u4 r1n4 cf2 vss sky130_fd_pr__res_high_po w=1.41 l=9.21
+* 1.41 um res_high_po units of 2.4 kOhm, named by width as Magic extracts them
+XR1u0 x r1n1 vss sky130_fd_pr__res_high_po_1p41 l=7.61
+XR1u1 r1n1 r1n2 vss sky130_fd_pr__res_high_po_1p41 l=7.61
+XR1u2 r1n2 r1n3 vss sky130_fd_pr__res_high_po_1p41 l=7.61
+XR1u3 r1n3 r1n4 vss sky130_fd_pr__res_high_po_1p41 l=7.61
+XR1u4 r1n4 cf2 vss sky130_fd_pr__res_high_po_1p41 l=7.61
 
 * R2, VO TO CF1
-* units 0.6% longer than R1's so that R2 = beta R1 for beta = 0.804
-XR2u0 vo r2n1 vss sky130_fd_pr__res_high_po w=1.41 l=9.267
-XR2u1 r2n1 r2n2 vss sky130_fd_pr__res_high_po w=1.41 l=9.267
-XR2u2 r2n2 r2n3 vss sky130_fd_pr__res_high_po w=1.41 l=9.267
-XR2u3 r2n3 cf1 vss sky130_fd_pr__res_high_po w=1.41 l=9.267
+* same width, units 5.5% shorter than R1's so that R2 = beta R1 for beta = 0.95
+XR2u0 vo r2n1 vss sky130_fd_pr__res_high_po_1p41 l=7.16
+XR2u1 r2n1 r2n2 vss sky130_fd_pr__res_high_po_1p41 l=7.16
+XR2u2 r2n2 r2n3 vss sky130_fd_pr__res_high_po_1p41 l=7.16
+XR2u3 r2n3 r2n4 vss sky130_fd_pr__res_high_po_1p41 l=7.16
+XR2u4 r2n4 cf1 vss sky130_fd_pr__res_high_po_1p41 l=7.16
 
 * MATCHING SHUNT, X TO XQ
-* about 0.82 MOhm, which would take 340 of the 2.4 kOhm units, so narrow poly is used
-XRsh0 x shn1 vss sky130_fd_pr__res_high_po w=0.35 l=102
-XRsh1 shn1 shn2 vss sky130_fd_pr__res_high_po w=0.35 l=102
-XRsh2 shn2 shn3 vss sky130_fd_pr__res_high_po w=0.35 l=102
-XRsh3 shn3 shn4 vss sky130_fd_pr__res_high_po w=0.35 l=102
-XRsh4 shn4 shn5 vss sky130_fd_pr__res_high_po w=0.35 l=102
-XRsh5 shn5 shn6 vss sky130_fd_pr__res_high_po w=0.35 l=102
-XRsh6 shn6 shn7 vss sky130_fd_pr__res_high_po w=0.35 l=102
-XRsh7 shn7 xq vss sky130_fd_pr__res_high_po w=0.35 l=102
+* about 0.41 MOhm, which would take some 170 of the 2.4 kOhm units, so narrow poly is used
+XRsh0 x shn1 vss sky130_fd_pr__res_high_po_0p35 l=78.8
+XRsh1 shn1 shn2 vss sky130_fd_pr__res_high_po_0p35 l=78.8
+XRsh2 shn2 shn3 vss sky130_fd_pr__res_high_po_0p35 l=78.8
+XRsh3 shn3 xq vss sky130_fd_pr__res_high_po_0p35 l=78.8
 
 * C1 SERIES RESISTOR
 * Rc C1 equals Ro C2, so the C1 current lags as Iap2's C2 term does and the split cancels
-XRc x c1top vss sky130_fd_pr__res_high_po w=5.73 l=1.4
+XRc x c1top vss sky130_fd_pr__res_high_po_5p73 l=0.99
 
 * C1 FIXED PART
-* 15.37 um unit, fixed part 13 units and a 7.84 um strip
-XC1f0 c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=15.37 l=15.37
-XC1f1 c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=15.37 l=15.37
-XC1f2 c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=15.37 l=15.37
-XC1f3 c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=15.37 l=15.37
-XC1f4 c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=15.37 l=15.37
-XC1f5 c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=15.37 l=15.37
-XC1f6 c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=15.37 l=15.37
-XC1f7 c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=15.37 l=15.37
-XC1f8 c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=15.37 l=15.37
-XC1f9 c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=15.37 l=15.37
-XC1f10 c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=15.37 l=15.37
-XC1f11 c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=15.37 l=15.37
-XC1f12 c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=15.37 l=15.37
-XC1fr c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=15.37 l=7.84
+* 15.37 um unit, fixed part 11 units and an 11.4 um strip, centred on the extracted array's
+* parasitics so that code 7 lands near 1.32 MHz at tt
+XC1f0 c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
+XC1f1 c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
+XC1f2 c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
+XC1f3 c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
+XC1f4 c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
+XC1f5 c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
+XC1f6 c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
+XC1f7 c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
+XC1f8 c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
+XC1f9 c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
+XC1f10 c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
+XC1fr c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=6.9
 
 * C1 TRIM BANK
-XC1b0u0 c1top c1bit0 sky130_fd_pr__cap_mim_m3_1 w=15.37 l=15.37
-XC1b1u0 c1top c1bit1 sky130_fd_pr__cap_mim_m3_1 w=15.37 l=15.37
-XC1b1u1 c1top c1bit1 sky130_fd_pr__cap_mim_m3_1 w=15.37 l=15.37
-XC1b2u0 c1top c1bit2 sky130_fd_pr__cap_mim_m3_1 w=15.37 l=15.37
-XC1b2u1 c1top c1bit2 sky130_fd_pr__cap_mim_m3_1 w=15.37 l=15.37
-XC1b2u2 c1top c1bit2 sky130_fd_pr__cap_mim_m3_1 w=15.37 l=15.37
-XC1b2u3 c1top c1bit2 sky130_fd_pr__cap_mim_m3_1 w=15.37 l=15.37
-XC1b3u0 c1top c1bit3 sky130_fd_pr__cap_mim_m3_1 w=15.37 l=15.37
-XC1b3u1 c1top c1bit3 sky130_fd_pr__cap_mim_m3_1 w=15.37 l=15.37
-XC1b3u2 c1top c1bit3 sky130_fd_pr__cap_mim_m3_1 w=15.37 l=15.37
-XC1b3u3 c1top c1bit3 sky130_fd_pr__cap_mim_m3_1 w=15.37 l=15.37
-XC1b3u4 c1top c1bit3 sky130_fd_pr__cap_mim_m3_1 w=15.37 l=15.37
-XC1b3u5 c1top c1bit3 sky130_fd_pr__cap_mim_m3_1 w=15.37 l=15.37
-XC1b3u6 c1top c1bit3 sky130_fd_pr__cap_mim_m3_1 w=15.37 l=15.37
-XC1b3u7 c1top c1bit3 sky130_fd_pr__cap_mim_m3_1 w=15.37 l=15.37
+XC1b0u0 c1top c1bit0 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
+XC1b1u0 c1top c1bit1 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
+XC1b1u1 c1top c1bit1 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
+XC1b2u0 c1top c1bit2 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
+XC1b2u1 c1top c1bit2 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
+XC1b2u2 c1top c1bit2 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
+XC1b2u3 c1top c1bit2 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
+XC1b3u0 c1top c1bit3 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
+XC1b3u1 c1top c1bit3 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
+XC1b3u2 c1top c1bit3 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
+XC1b3u3 c1top c1bit3 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
+XC1b3u4 c1top c1bit3 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
+XC1b3u5 c1top c1bit3 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
+XC1b3u6 c1top c1bit3 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
+XC1b3u7 c1top c1bit3 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
 
 * C1 TRIM SWITCHES
 * 28 um per unit cap keeps Ron C near 0.26 ns at ss_cold, and under 0.5 ns with the inputs 35 mV higher
@@ -77,41 +73,39 @@ XS1b3 c1bit3 t3 cf1 cf1 sky130_fd_pr__nfet_01v8 l=0.15 nf=32 w=224
 + ad=32.48 as=34.51 pd=233.28 ps=247.86
 
 * C2 FIXED PART
-* 16.51 um unit, R'/(beta R1) of the C1 unit, fixed part 15 units and a 7 um strip
+* 15.23 um unit, R'/(beta R1) of the C1 unit, fixed part 13 units and a 10.5 um strip
 * The fixed part sits 0.5% above R'(C1+Cx)/(beta R1) to offset the droop that Ro C2 gives Iap2 near 5 MHz.
-XC2f0 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
-XC2f1 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
-XC2f2 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
-XC2f3 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
-XC2f4 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
-XC2f5 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
-XC2f6 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
-XC2f7 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
-XC2f8 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
-XC2f9 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
-XC2f10 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
-XC2f11 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
-XC2f12 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
-XC2f13 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
-XC2f14 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
-XC2fr vo cf2 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=7.0
+XC2f0 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
+XC2f1 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
+XC2f2 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
+XC2f3 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
+XC2f4 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
+XC2f5 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
+XC2f6 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
+XC2f7 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
+XC2f8 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
+XC2f9 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
+XC2f10 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
+XC2f11 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
+XC2f12 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
+XC2fr vo cf2 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=11.75
 
 * C2 TRIM BANK
-XC2b0u0 vo c2bit0 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
-XC2b1u0 vo c2bit1 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
-XC2b1u1 vo c2bit1 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
-XC2b2u0 vo c2bit2 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
-XC2b2u1 vo c2bit2 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
-XC2b2u2 vo c2bit2 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
-XC2b2u3 vo c2bit2 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
-XC2b3u0 vo c2bit3 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
-XC2b3u1 vo c2bit3 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
-XC2b3u2 vo c2bit3 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
-XC2b3u3 vo c2bit3 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
-XC2b3u4 vo c2bit3 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
-XC2b3u5 vo c2bit3 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
-XC2b3u6 vo c2bit3 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
-XC2b3u7 vo c2bit3 sky130_fd_pr__cap_mim_m3_1 w=16.51 l=16.51
+XC2b0u0 vo c2bit0 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
+XC2b1u0 vo c2bit1 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
+XC2b1u1 vo c2bit1 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
+XC2b2u0 vo c2bit2 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
+XC2b2u1 vo c2bit2 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
+XC2b2u2 vo c2bit2 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
+XC2b2u3 vo c2bit2 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
+XC2b3u0 vo c2bit3 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
+XC2b3u1 vo c2bit3 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
+XC2b3u2 vo c2bit3 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
+XC2b3u3 vo c2bit3 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
+XC2b3u4 vo c2bit3 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
+XC2b3u5 vo c2bit3 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
+XC2b3u6 vo c2bit3 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
+XC2b3u7 vo c2bit3 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
 
 * C2 TRIM SWITCHES
 XS2b0 c2bit0 t0 cf2 cf2 sky130_fd_pr__nfet_01v8 l=0.15 nf=4 w=28
@@ -123,7 +117,4 @@ XS2b2 c2bit2 t2 cf2 cf2 sky130_fd_pr__nfet_01v8 l=0.15 nf=16 w=112
 XS2b3 c2bit3 t3 cf2 cf2 sky130_fd_pr__nfet_01v8 l=0.15 nf=32 w=224
 + ad=32.48 as=34.51 pd=233.28 ps=247.86
 
-* WIRING
-Cwx x vss 15f   $ wire
-Cwvo vo vss 15f   $ wire
 .ends network

@@ -4,14 +4,14 @@
 
 * CORE
 Xamp iin vo g2 vdd vss amp
-Xnetwork iin vo cf1 cf2 xq t0 t1 t2 t3 vss network
+Xnetwork iin vo cf1 cf2 xq t0 t1 t2 t3 vdd vss network
 
 * FOLLOWERS
 Xfollower1 cf1 iap1 hold pd nbias pbias vdd vss drive1 gate1 follower_core
 Xfollower2 cf2 iap2 hold pd nbias pbias vdd vss drive2 gate2 follower_core
 
 * BIAS
-Xbias ibias en pd g2 xq nbias pbias vdd vss bias
+Xbias ibias en pd g2 xq nbias pbias iin vdd vss bias
 
 * WIRING ESTIMATE
 Cwire_iin iin vss 40f     ; X runs across the core to M1, R1 and the C1 bank

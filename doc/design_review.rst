@@ -3,6 +3,10 @@ Design review
 
 The plan was reviewed before design work, by working concrete cases through it by hand and with linear nodal models.
 A second reading of the plan and the specification added DR-9 to DR-11.
+The first cut at typical was then reviewed against the corners (DR-12 to DR-17), and the changed plan that mends the
+slow, cold corner (M2 in its own p-well, a source feed into X, Ma doubled, the network resized) was reviewed again before
+it was adopted, with the three CI corners, the crossings and a 30-sample mismatch run simulated on the changed
+netlists (DR-18 to DR-22).
 The table keeps each fault that held, its fix and what covers it now.
 "Not run yet" means exactly that: the named test or run does not exist yet and the case stands in ``signoff/pending``.
 
@@ -24,12 +28,12 @@ The table keeps each fault that held, its fix and what covers it now.
      - With M2's gate on vdd, power-down leaves M2 on and 90 to 120 uA flowing through R2 at tt.
      - high
      - M2's gate is on the replica line g2, which the bias block pulls to vss in power-down, so Vo falls to vss through R2.
-     - ``pd`` at tt. The power-down operating point listing every branch above 10 nA is not run yet.
+     - ``pd`` at tt. ``make dr_runs`` lists every branch above 10 nA at the end of a power-down transient (``records/design_review.toml``, bench ``dr2_pd``): none at tt, the largest is the pbias clamp at 4.7 nA.
    * - DR-3
      - DC current in R2 (-2 to 68 uA over corners) unbalanced M1 and M2, moving beta by about 3.9% and THD toward -36 dB.
      - medium
      - g2 is a diode-connected replica of M2 standing on a copy of the follower-1 input level, so Vo's DC equals the follower input and R2 carries no DC.
-     - ``amp_block`` prints beta loaded with R2. I(R2) operating points over corners and supply are not run yet. THD from ``tran``.
+     - ``amp_block`` prints beta loaded with R2. ``make dr_runs`` (bench ``dr3_op``) prints I(R2): 1.27 uA at tt, 0.90 at ss_cold, 0.89 at ff_hot, 0.92 and 1.52 at tt with 1.62 V and 1.98 V. THD from ``tran``.
    * - DR-4
      - At ss_cold the follower inputs sit at 0.75 V and a cascode with its body on vss needs 1.56 to 1.62 V on its gate, so the loop saturates and Rp rises toward 400 Ohm.
      - high
@@ -54,7 +58,7 @@ The table keeps each fault that held, its fix and what covers it now.
      - A start-up or wake figure taken against the last sample of its own run reads 0 on a dead circuit.
      - medium
      - Targets come from an enabled copy in the same deck (an operating point for bias currents, an enabled transient for amplitude and phase); a band never entered prints no figure.
-     - ``startup`` and ``wake``. The planted dead cases (ibias off, hold stuck high) are not built yet.
+     - ``startup`` and ``wake``. Two planted faults in ``signoff/impart_shift.toml``: the reference pin left off the nbias diode (startup must fail) and the shifter's hold tied to vdd (wake must fail).
    * - DR-9
      - READY could be moved past 3 us by raising the count, while the wake row (settling only) and the margin row (READY less settling) both still pass.
      - medium
@@ -64,9 +68,64 @@ The table keeps each fault that held, its fix and what covers it now.
      - The planned crossings pair slow transistors only with high R and C. Ro/R2 and Rp/R1 are largest with slow, hot transistors and low resistors, where ripple can miss while every planned run passes.
      - medium
      - The crossing targets add ss with R and C low (85 C, and -40 C at 1.62 V) and ff with R and C high, each at its best trim code.
-     - Not run yet: the crossing runs stand in ``signoff/pending``.
+     - ``make crossings`` (``records/crossings.toml``), recorded in ``doc/crossings.md``.
    * - DR-11
      - The chip switches ibias with wake at an unbounded delay. A reference valid 1 us late settles the outputs at about 3.1 us while READY rises at the fixed count.
      - medium
      - The pin table bounds ibias to be valid 200 ns after the wake rise, and the wake bench holds ibias off in power-down and turns it on at that limit with a 20 ns edge.
      - ``wake``.
+   * - DR-12
+     - ss_cold, whole circuit: M1 carried 216 uA of 450 uA and ripple_ap1 read -0.67 dB. The source's DC current (Vx/200k) drops 36 to 55 mV across R1, which the follower level (one M1 finger at 40 uA) tracks only by 35 to 44 mV, worst at cold with R high; the g2 stack (M2 finger with body effect over the follower level) needs 1.78 V, so g2 sat at vdd, Vo fell 96 mV under cf1 and beta moved with Vo.
+     - high
+     - M2 in its own isolated p-well with body on vo, so beta = gm1/(gm2 + gds1 + gds2) is near 0.95 at every corner and the g2 stack needs about 1.56 V at ss_cold. A cascoded 3.75 uA feed from the reference supplies X the source's DC current, so R1 carries none. Ma is two M1 fingers at 40 uA.
+     - ``ac``, ``tran`` and ``dr3_op`` at ss_cold: M1 259 uA, Vo 9 mV above cf1, I(R2) 0.9 uA; every binding row met there.
+   * - DR-13
+     - The crossing ss, -40 C, 1.62 V with R and C low missed ripple_ap1 (-0.68 dB) in the first cut.
+     - high
+     - The same fix as DR-12.
+     - ``make crossings``, ``doc/crossings.md``.
+   * - DR-14
+     - Trim codes spanned 2 to 14 over corners and crossings on the schematic, and extraction adds 5 to 8% of capacitance, which would push the slowest cases past code 0.
+     - medium
+     - Two fixed units of C1 and C2 were removed and the strips lengthened, so code 7 lands near 1.32 MHz at tt on the extracted core.
+     - ``ac`` on the extracted core at the three corners and ``make crossings``; the codes are listed in ``doc/crossings.md``.
+   * - DR-15
+     - Iap2's THD was -31.5 dB at tt and -27.9 dB at ss_cold. X swings about 75 mV peak, and M2 carries M1's current plus the R2 and C2 load current; the load term over gm2, which swings with M1's current, distorts Vo by about 2.5% at ss_cold, and C2 doubles its second harmonic in Iap2.
+     - low (stretch row)
+     - More M1 current at ss_cold (DR-12) gave -33.0 dB at tt and -29.3 dB at ss_cold. More overdrive for M1 and M2 does not fit under g2 at 1.62 V; a smaller swing at X needs a lower R1 and a larger C1. Left as a listed miss.
+     - ``tran`` at every corner; ``signoff/pending``.
+   * - DR-16
+     - Output noise was about 90 pA/rtHz against 8 pA/rtHz. The nbias and pbias lines reach 1.32 MHz unfiltered and each follower copies them 6 and 16 times.
+     - low (stretch row)
+     - Each follower filters both lines (pbias 512 kOhm and 6.3 pF, nbias 102 kOhm and 3.1 pF) behind switches that bypass the resistors while hold is high, and the pbias line runs at 40 uA so that it slews the filter caps within the hold time: NOISE_TT pA/rtHz at tt. The rest is the nbias line above 510 kHz, Ma's flicker noise and the followers' own sources. Left as a listed miss.
+     - ``noise`` at every corner, ``wake`` with the filters; ``signoff/pending``.
+   * - DR-17
+     - At hold release the outputs step from the dump loads to the mirror inputs, a transient of about 180 uA on iap1 at tt before READY.
+     - low
+     - None in the circuit: the outputs are valid only once READY is high, as the pin table states with the size of the transient.
+     - ``wake`` (READY after settling); README pin table.
+   * - DR-18
+     - Changed plan, noise: with the feed added the output noise is still about 90 pA/rtHz, and a plain filter on the bias lines leaves the output 3.2 dB low 8.9 us after wake.
+     - medium
+     - The bypassed filters of DR-16. The feed itself adds 0.7 pA/rtHz.
+     - ``noise`` and ``wake``.
+   * - DR-19
+     - Changed plan, amplifier figures: beta and Ro were taken from a block bench at 450 uA, while M1 carries 267 to 363 uA in circuit, where Ro is 176 to 195 Ohm, so Rc (152 Ohm) no longer matches Ro C2 and the split at tt loses about 0.35 deg.
+     - low
+     - The amplifier block bench now biases X on the follower level at M1's in-circuit finger current (Ro 155 to 193 Ohm). A longer Rc (190 Ohm) was simulated and moved the split by at most 0.2 deg over the corners, so Rc was kept.
+     - ``amp_block`` against ``dr3_op``.
+   * - DR-20
+     - Changed plan, feed: the feed is open loop against the source's 200 kOhm to vss. With the source AC-coupled, X sits 44 to 47 mV above cf2, M1 carries about 630 uA and the macro draws 1.96 mW; with a 150 kOhm source M1 falls to 196 uA at ss_cold. The AC rows still pass in both cases.
+     - low
+     - The pin table requires a source whose DC path returns to vss through 200 kOhm, as the specification's bench has.
+     - README pin table.
+   * - DR-21
+     - Changed plan, junctions: the isolated p-wells (M2, the g2 replica finger, the follower cascodes, the trim switches) have a junction to the deep n-well that no netlist carries. 1000 um2 on Vo moves ripple by 0.005 dB and f0 by 0.03%.
+     - low
+     - Not modelled: Magic extracts no well junction, and the effect is below the figures' resolution.
+     - Reviewer's runs with the kit's pw2dn diode on Vo.
+   * - DR-22
+     - Changed plan, trim range: at the cold crossings with R and C low the top code is spent (code 15 gives 1.320 MHz at ss and 1.307 MHz at ff), and the hot cases with R and C high use code 1, about one LSB of margin at each end.
+     - medium
+     - Recentred on the extracted core (DR-14).
+     - ``make crossings``, ``doc/crossings.md``.

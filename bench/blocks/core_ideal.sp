@@ -1,6 +1,6 @@
 core with ideal followers: amp and network, f0 over the trim codes, ripple and split
 
-.param code=7 icf=25u ixq=22.5u rsrc=200k
+.param code=7 icf=16.5u ixq=22.5u rsrc=200k
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 
@@ -11,6 +11,7 @@ Vamp vdd vdda 0
 * SOURCE
 Iin 0 x dc 0 ac 1
 Rsrc x 0 {rsrc}
+Ifeed vdd x 3.75u
 Csrc x 0 0.5p
 
 * FOLLOWER INPUTS
@@ -22,10 +23,9 @@ Vap1 cf1 cfbuf 0
 Vap2 cf2 cfbuf 0
 
 * REPLICA LINE G2
-* The lower diode copies the follower level, so it takes icf in all.
-Ig2 vdd g2 25u
-Ig2mid vdd gmid {icf-25u}
-XMg2 g2 g2 gmid 0 sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* An M2 finger in its own p-well on a finger at the follower level, both at M1's finger current.
+Ig2 vdd g2 {icf}
+XMg2 g2 g2 gmid gmid sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMg1 gmid gmid 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cg2 g2 0 1n
 
@@ -42,7 +42,7 @@ Vt3 t3 0 {vdd*bit3}
 
 * CORE
 Xamp x vo g2 vdda 0 amp
-Xnet x vo cf1 cf2 xq t0 t1 t2 t3 0 network
+Xnet x vo cf1 cf2 xq t0 t1 t2 t3 vdd 0 network
 
 .control
 set num_threads=1

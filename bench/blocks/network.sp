@@ -26,7 +26,7 @@ Vt1 t1 0 {vdd*bit1}
 Vt2 t2 0 {vdd*bit2}
 Vt3 t3 0 {vdd*bit3}
 
-Xnet x vo cf1 cf2 xq t0 t1 t2 t3 0 network
+Xnet x vo cf1 cf2 xq t0 t1 t2 t3 vdd 0 network
 
 * SWITCH TEST CURRENTS
 * Each pushes itest into a bank node while its switch is on, and the drop reads the on-resistance.

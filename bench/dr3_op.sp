@@ -1,0 +1,44 @@
+impart-shift operating point: DC in R2, M1's current and the g2 headroom
+.include bench/fixture.spice
+
+* SUPPLY AND CONTROL
+Vdd vdd 0 {vdd}
+Vt0 t0 0 {vdd}
+Vt1 t1 0 {vdd}
+Vt2 t2 0 {vdd}
+Vt3 t3 0 0
+Ven en 0 {vdd}
+Vhold hold 0 0
+
+* INPUT, REFERENCE, LOADS
+Xsource x 0 source_impedance
+Iref 0 ibias dc 10u
+Xref ibias 0 reference_shunt
+Xload1 iap1 0 output_load
+Xload2 iap2 0 output_load
+
+* SHIFTER, OPENED AT CF1 AND AT THE AMPLIFIER'S SUPPLY
+* At DC the network's only current into cf1 is the current in R2.
+Vamp vdd vdda 0
+Xamp x vo g2 vdda 0 amp
+Xnetwork x vo cf1n cf2 xq t0 t1 t2 t3 vdd 0 network
+Vr2 cf1n cf1 0
+Xfollower1 cf1 iap1 hold pd nbias pbias vdd 0 follower
+Xfollower2 cf2 iap2 hold pd nbias pbias vdd 0 follower
+Xbias ibias en pd g2 xq nbias pbias x vdd 0 bias
+
+.control
+set num_threads=1
+op
+let i_r2_ua = i(vr2)*1e6
+let i_m1_ua = i(vamp)*1e6 - i_r2_ua
+let vo_minus_cf1_mv = (v(vo) - v(cf1))*1e3
+let x_minus_cf2_mv = (v(x) - v(cf2))*1e3
+let g2_headroom_mv = (v(vdd) - v(g2))*1e3
+echo "i_r2_ua = $&i_r2_ua"
+echo "i_m1_ua = $&i_m1_ua"
+echo "vo_minus_cf1_mv = $&vo_minus_cf1_mv"
+echo "x_minus_cf2_mv = $&x_minus_cf2_mv"
+echo "g2_headroom_mv = $&g2_headroom_mv"
+.endc
+.end

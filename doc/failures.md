@@ -6,9 +6,33 @@ X sits 43 mV under the follower inputs because the source's 200 kOhm draws about
 
 Fix: Ma in each follower now runs at 40 uA and the lower finger of the g2 replica at 42 uA (17 uA is added at node r), so the follower inputs sit one finger's gate-source voltage at 42 uA above vss. With ideal followers at 42 uA the core gave 449 uA in M1 and -0.13 dB, -0.10 dB and 0.11 degrees at tt. This costs about 35 mV of switch and cascode overdrive at ss_cold, and 15 uA more in each follower. In the whole circuit the fix is partial: the operating point of the ac deck at tt gives 334 uA in M1, with Vo 32 mV above cf1, because the mirrors into Ma and the g2 stack do not land on their nominal currents. Every ac row is still met at tt.
 
-## M1 still starves at ss_cold
+## M1 starved at ss_cold
 
-At ss_cold the whole circuit's operating point (ac bench deck, `op`) gives 216 uA in M1, X at 0.766 V against 0.816 V on the follower inputs, and Vo 96 mV under cf1, so R2 carries about 9 uA of DC. The g2 line sits at vdd (the replica stack needs 1.78 V at 1.62 V supply) and Ma's weak-inversion load has only about 0.12 V, so Ma runs below its 40 uA and the input level no longer tracks M1's current density. ripple_ap1 reads -0.67 dB at ss_cold against the specification's 0.5 dB. Open: the fix needs more headroom for Ma's load and for the g2 stack at 1.62 V, for instance M1 and M2 in weaker inversion.
+At ss_cold the whole circuit's operating point gave 216 uA in M1, X at 0.766 V against 0.816 V on the follower inputs, and Vo 96 mV under cf1, so R2 carried about 9 uA of DC. ripple_ap1 read -0.67 dB against the specification's 0.5 dB. Two causes added up:
+- The source's DC current (Vx/200k) drops 36 to 55 mV across R1. The follower level (one M1 finger at 40 uA against 22.5 uA a finger in M1) lifted the inputs by 35 to 44 mV only, and least at cold, where R is high and nVt small.
+- The g2 replica stack (an M2 finger with its body on vss above a follower-level finger) needs 1.78 V at 1.62 V supply, so g2 sat at vdd. Vo then fell under cf1, and beta = gm1/(gm2 + gmb2 + ...) moved with Vo.
+
+Fix: M2 and its replica finger sit in isolated p-wells with their bodies on their sources, which leaves beta near 0.95 at every corner and lets the g2 stack fit in about 1.56 V at ss_cold. A cascoded 3.75 uA feed from the reference supplies X the source's DC current, so R1 carries none. Ma is two M1 fingers at 40 uA. The network was resized for the new beta. `make dr_runs` now gives M1 259 uA, I(R2) 0.9 uA and Vo 9 mV above cf1 at ss_cold, and every ac row is met there on the extracted core.
+
+## Follower: bias line filters slowed the wake-up and the start-up
+
+The line filters, bypassed while hold is high, failed the wake and start-up rows four times before they settled in time:
+- With 512 kOhm and 4.7 to 9.4 pF on each line, the pbias line (10 uA, swinging from vdd to 0.41 V after en) took about 1.5 us to charge the caps through the bypass, and hold was released before the lines had settled. The pbias line now runs at 40 uA (a diode of four units and a 40 uA sink).
+- The first 40 uA sink (W=320, L=4) loaded the weak-inversion nw line with about 10 pF of gate, and pbias was still 7 mV off at hold release at ss_cold. The nw line now uses L=2.
+- The nbias bypass switch has almost no overdrive at ss_cold (nbias 0.88 V, gate 1.62 V), so nbf was still 20 mV low at hold release and the outputs drifted by 7 uA with the filter's 3 us time constant. The switch now sits in an isolated p-well with its body on nbf, and the nbias filter is 102 kOhm and 3.1 pF (510 kHz), which settles on its own.
+- Msource's gate-drain overlap kicks pbf by about 1 mV when the output switch closes, and the bypass switch injects charge as it opens. With 1.02 MOhm and 3.1 pF that error took 3 us to decay and start-up read 6.2 us at ss_cold. Half-size dummy switches on holdb now take back the injected charge, and the pbias filter is 512 kOhm and 6.3 pF, which halves the kick at the same 50 kHz pole. Start-up reads 2.86 us at ss_cold.
+
+## Bias: a filter on g2 broke the wake-up
+
+Two shunt units between the g2 replica and its 9.4 pF decoupling cut the g2 line's noise, but put a 1.9 us time constant on M2's gate. Vo and the DC current in R2 drifted after hold release and Iap1 never settled within 0.5 dB and 3 deg. The filter was removed.
+
+## Network: extraction lowered f0 by 7 to 8%
+
+The extracted network carries a metal-over-metal term at each MIM unit and the bank wiring, about 5% more C1 and C2 at code 15 and 7.6% at code 0. The trim code at tt moved from 7 to 5. Two fixed units of C1 and C2 were removed and their strips resized, so code 7 lands near 1.32 MHz at tt on the extracted core.
+
+## Network: C1's parasitics to vss cost Iap1 0.15 dB
+
+On the extracted core Iap1 sat 0.14 to 0.17 dB below Iap2 once R2 was set for a flat Iap1, and function_gain read -1.03 dB at tt. c1top and the bank nodes had about 300 fF to vss (the top-plate bus, the bottom-plate tracks and the dummy ring), and that current never reaches cf1. The C1 array now sits over a metal1 plane on cf1 with its dummy ring on cf1, which leaves 27 fF to other nets. The network was also scaled (R by 1/1.18, C by 1.18), so that the source's fixed Cx and 200 kOhm take a smaller share. function_gain is now -0.83 dB at tt and -0.89 dB at ss_cold.
 
 ## Bias: second stable state with pbias at vdd
 
@@ -28,8 +52,19 @@ A W=40 output hold switch, with only 0.1 V of overdrive at ss_cold, saturated an
 
 ## Follower: input resistance at 5 MHz
 
-The follower block bench gives 57 Ohm at tt (60 to 72 Ohm at 25 uA in Ma over the corners) at 5 MHz, against the 50 Ohm that the ripple budget assigns. The loop includes the input-node pole, gm(Mc)/Cin, near 14 MHz with 17 pF, and the compensation that holds 45 degrees of margin with 17 pF on the input costs resistance. Open: more cascode current, a larger Ma or a second gain stage.
+The follower block bench gave 57 Ohm at tt (60 to 72 Ohm over the corners) at 5 MHz, against the 50 Ohm that the ripple budget assigns. With Ma at two fingers the loop gain rose and Rp at 5 MHz is 42 Ohm at tt and 50 to 52 Ohm at ss_cold and ff_hot. The in-circuit phase margin of the cf1 loop fell from 65 to 53 deg at tt.
 
-## Output noise is ten times the stretch limit
+## Output noise is above the stretch limit
 
-The noise bench gives about 90 pA/rtHz on each output at tt against the specification's 8 pA/rtHz stretch limit. The bias lines reach 1.32 MHz unfiltered (the pbias line pole is near 2.5 MHz) and each follower mirrors them by 16 (Ip) and 6 (I1), and the weak-inversion pbias sink adds a large noise current to the pbias diode. The follower's own current sources alone give several pA/rtHz. Open: filtering the lines with a fast-settle bypass during wake-up, and strong-inversion sources.
+The noise bench gave about 90 pA/rtHz on each output at tt against the specification's 8 pA/rtHz stretch limit, because the bias lines reach 1.32 MHz unfiltered and each follower copies them 6 and 16 times. Three attempts were recorded:
+1. A 512 kOhm and 4.7 pF filter on both lines in each follower, bypassed while hold is high: 11.7 pA/rtHz at tt.
+2. Twice the filter capacitance, a filter on g2 and a longer Msink: 9.4 to 9.6 pA/rtHz, but the wake-up failed (see above) and the longer Msink broke its mirror ratio, so both were undone.
+3. The filters as built (pbias 512 kOhm and 6.3 pF, nbias 102 kOhm and 3.1 pF, a 40 uA pbias line), after the wake and start-up fixes above and the network scaling: about 14 pA/rtHz at tt.
+What is left is mostly the nbias line (filtered only from 510 kHz, because its bypass switch cannot settle it at ss_cold), Ma's flicker noise and the followers' own sources (Msink, Msource). A larger Ma would need more current at M1's density. The row stays a listed miss.
+
+## THD of Iap2 is above the stretch limit
+
+Iap2's THD was -31.5 dB at tt and -27.9 dB at ss_cold in the first cut. X swings about 75 mV peak at 10 uA, and M2 carries M1's current plus the load current of R2 and C2. That load current over gm2, which swings with M1's current, distorts Vo by a few percent, and C2 doubles the second harmonic in Iap2. Two attempts were recorded:
+1. The source feed, which raised M1's current at ss_cold from 216 to 259 uA: -33.0 dB at tt and -29.3 dB at ss_cold.
+2. The network scaled by 1.18 (R1 lower, so a smaller swing at X): -34.0 dB at tt and -30.0 dB at ss_cold.
+More overdrive for M1 and M2 does not fit under g2 at 1.62 V, and a further cut of the swing at X needs a lower R1 with a larger C1 at the cost of MIM area and of the Rp/R1 ripple term. The row stays a listed miss.
