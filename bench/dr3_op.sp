@@ -1,4 +1,4 @@
-impart-shift operating point: DC in R2, M1's current and the g2 headroom
+impart-shift operating point: DC in R2, M1's current, the g2 headroom and the output bias
 .include bench/fixture.spice
 
 * SUPPLY AND CONTROL
@@ -14,8 +14,10 @@ Vhold hold 0 0
 Xsource x 0 source_impedance
 Iref 0 ibias dc 10u
 Xref ibias 0 reference_shunt
-Xload1 iap1 0 output_load
-Xload2 iap2 0 output_load
+Vsense1 iap1 load1 0
+Vsense2 iap2 load2 0
+Xload1 load1 0 output_load
+Xload2 load2 0 output_load
 
 * SHIFTER, OPENED AT CF1 AND AT THE AMPLIFIER'S SUPPLY
 * At DC the network's only current into cf1 is the current in R2.
@@ -40,5 +42,9 @@ echo "i_m1_ua = $&i_m1_ua"
 echo "vo_minus_cf1_mv = $&vo_minus_cf1_mv"
 echo "x_minus_cf2_mv = $&x_minus_cf2_mv"
 echo "g2_headroom_mv = $&g2_headroom_mv"
+let iap1_ua = i(vsense1)*1e6
+let iap2_ua = i(vsense2)*1e6
+echo "iap1_ua = $&iap1_ua"
+echo "iap2_ua = $&iap2_ua"
 .endc
 .end

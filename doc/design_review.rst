@@ -88,16 +88,16 @@ The table keeps each fault that held, its fix and what covers it now.
      - Trim codes spanned 2 to 14 over corners and crossings on the schematic, and extraction adds 5 to 8% of capacitance, which would push the slowest cases past code 0.
      - medium
      - Two fixed units of C1 and C2 were removed and the strips lengthened, so code 7 lands near 1.32 MHz at tt on the extracted core.
-     - ``ac`` on the extracted core at the three corners and ``make crossings``; the codes are listed in ``doc/crossings.md``.
+     - ``ac`` on the extracted core (codes 2, 6 and 12 at ss_cold, tt and ff_hot) and ``make crossings`` (codes 1 to 14), which leaves one code at each end; the codes are listed in ``doc/crossings.md``.
    * - DR-15
      - Iap2's THD was -31.5 dB at tt and -27.9 dB at ss_cold. X swings about 75 mV peak, and M2 carries M1's current plus the R2 and C2 load current; the load term over gm2, which swings with M1's current, distorts Vo by about 2.5% at ss_cold, and C2 doubles its second harmonic in Iap2.
      - low (stretch row)
-     - More M1 current at ss_cold (DR-12) gave -33.0 dB at tt and -29.3 dB at ss_cold. More overdrive for M1 and M2 does not fit under g2 at 1.62 V; a smaller swing at X needs a lower R1 and a larger C1. Left as a listed miss.
+     - More M1 current at ss_cold (DR-12) gave -33.0 dB at tt and -29.3 dB at ss_cold, and the network scaled for a smaller swing at X gave -33.8 dB and -29.9 dB. More overdrive for M1 and M2 does not fit under g2 at 1.62 V; a smaller swing at X needs a lower R1 and a larger C1. Left as a listed miss.
      - ``tran`` at every corner; ``signoff/pending``.
    * - DR-16
      - Output noise was about 90 pA/rtHz against 8 pA/rtHz. The nbias and pbias lines reach 1.32 MHz unfiltered and each follower copies them 6 and 16 times.
      - low (stretch row)
-     - Each follower filters both lines (pbias 512 kOhm and 6.3 pF, nbias 102 kOhm and 3.1 pF) behind switches that bypass the resistors while hold is high, and the pbias line runs at 40 uA so that it slews the filter caps within the hold time: NOISE_TT pA/rtHz at tt. The rest is the nbias line above 510 kHz, Ma's flicker noise and the followers' own sources. Left as a listed miss.
+     - Each follower filters both lines (pbias 512 kOhm and 6.3 pF, nbias 102 kOhm and 3.1 pF) behind switches that bypass the resistors while hold is high, and the pbias line runs at 40 uA so that it slews the filter caps within the hold time: 14.1 pA/rtHz at tt (12.9 to 15.1 over the corners). The rest is the nbias line above 510 kHz, Ma's flicker noise and the followers' own sources. Left as a listed miss.
      - ``noise`` at every corner, ``wake`` with the filters; ``signoff/pending``.
    * - DR-17
      - At hold release the outputs step from the dump loads to the mirror inputs, a transient of about 180 uA on iap1 at tt before READY.
@@ -127,5 +127,5 @@ The table keeps each fault that held, its fix and what covers it now.
    * - DR-22
      - Changed plan, trim range: at the cold crossings with R and C low the top code is spent (code 15 gives 1.320 MHz at ss and 1.307 MHz at ff), and the hot cases with R and C high use code 1, about one LSB of margin at each end.
      - medium
-     - Recentred on the extracted core (DR-14).
+     - Recentred on the extracted core (DR-14): the unit capacitors were enlarged so that the crossings use codes 1 to 14.
      - ``make crossings``, ``doc/crossings.md``.

@@ -66,5 +66,5 @@ What is left is mostly the nbias line (filtered only from 510 kHz, because its b
 
 Iap2's THD was -31.5 dB at tt and -27.9 dB at ss_cold in the first cut. X swings about 75 mV peak at 10 uA, and M2 carries M1's current plus the load current of R2 and C2. That load current over gm2, which swings with M1's current, distorts Vo by a few percent, and C2 doubles the second harmonic in Iap2. Two attempts were recorded:
 1. The source feed, which raised M1's current at ss_cold from 216 to 259 uA: -33.0 dB at tt and -29.3 dB at ss_cold.
-2. The network scaled by 1.18 (R1 lower, so a smaller swing at X): -34.0 dB at tt and -30.0 dB at ss_cold.
+2. The network scaled by 1.18 (R1 lower, so a smaller swing at X): -33.8 dB at tt and -29.9 dB at ss_cold in the CI run of the extracted core.
 More overdrive for M1 and M2 does not fit under g2 at 1.62 V, and a further cut of the swing at X needs a lower R1 with a larger C1 at the cost of MIM area and of the Rp/R1 ripple term. The row stays a listed miss.
