@@ -60,7 +60,7 @@ blocks: all
 
 # CROSSINGS, OUTSIDE CI
 CROSSINGS := ss_hot_rc_high ss_hot_rc_low ss_cold_rc_low ff_cold_rc_low ff_cold_rc_high ff_hot_low_supply
-CROSSING_BENCHES := ac amp_block network_block follower_block bias_block sequencer_block
+CROSSING_BENCHES := ac stab amp_block network_block follower_block bias_block sequencer_block
 
 crossings: all
 	mkdir -p build/crossings
