@@ -1,7 +1,9 @@
 .subckt network x vo cf1 cf2 xq t0 t1 t2 t3 vdd vss
 
 * R1, X TO CF2
-* 1.41 um res_high_po units of 2.4 kOhm, named by width as Magic extracts them
+* 1.41 um res_high_po units of 2.03 kOhm (R1 10.15 kOhm), named by width as Magic extracts them.
+* R1 is 12 kOhm scaled by 1/1.18 with C1 and C2 scaled by 1.18, so the source's fixed 200 kOhm and
+* Cx take a smaller share of both outputs.
 XR1u0 x r1n1 vss sky130_fd_pr__res_high_po_1p41 l=7.61
 XR1u1 r1n1 r1n2 vss sky130_fd_pr__res_high_po_1p41 l=7.61
 XR1u2 r1n2 r1n3 vss sky130_fd_pr__res_high_po_1p41 l=7.61
@@ -9,7 +11,7 @@ XR1u3 r1n3 r1n4 vss sky130_fd_pr__res_high_po_1p41 l=7.61
 XR1u4 r1n4 cf2 vss sky130_fd_pr__res_high_po_1p41 l=7.61
 
 * R2, VO TO CF1
-* same width, units 5.5% shorter than R1's so that R2 = beta R1 for beta = 0.95
+* same width, R2 = 0.95 R1, set for a flat Iap1 on the extracted core
 XR2u0 vo r2n1 vss sky130_fd_pr__res_high_po_1p41 l=7.16
 XR2u1 r2n1 r2n2 vss sky130_fd_pr__res_high_po_1p41 l=7.16
 XR2u2 r2n2 r2n3 vss sky130_fd_pr__res_high_po_1p41 l=7.16
@@ -17,19 +19,20 @@ XR2u3 r2n3 r2n4 vss sky130_fd_pr__res_high_po_1p41 l=7.16
 XR2u4 r2n4 cf1 vss sky130_fd_pr__res_high_po_1p41 l=7.16
 
 * MATCHING SHUNT, X TO XQ
-* about 0.41 MOhm, which would take some 170 of the 2.4 kOhm units, so narrow poly is used
+* about 0.32 MOhm, which would take some 155 of the 2.03 kOhm units, so narrow poly is used
 XRsh0 x shn1 vss sky130_fd_pr__res_high_po_0p35 l=78.8
 XRsh1 shn1 shn2 vss sky130_fd_pr__res_high_po_0p35 l=78.8
 XRsh2 shn2 shn3 vss sky130_fd_pr__res_high_po_0p35 l=78.8
 XRsh3 shn3 xq vss sky130_fd_pr__res_high_po_0p35 l=78.8
 
 * C1 SERIES RESISTOR
-* Rc C1 equals Ro C2, so the C1 current lags as Iap2's C2 term does and the split cancels
+* Rc C1 near Ro C2, so the C1 current lags as Iap2's C2 term does and most of the split cancels.
+* Rc was scaled with R1. A 1.5 times longer Rc moved the split by at most 0.2 deg, so it was kept.
 XRc x c1top vss sky130_fd_pr__res_high_po_5p73 l=0.99
 
 * C1 FIXED PART
-* 15.37 um unit, fixed part 11 units and an 11.4 um strip, centred on the extracted array's
-* parasitics so that code 7 lands near 1.32 MHz at tt
+* 17.19 um unit, fixed part 11 units and a 6.9 um strip, centred on the extracted array's
+* parasitics so that the crossings use codes 1 to 14 and tt uses code 6
 XC1f0 c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
 XC1f1 c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
 XC1f2 c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
@@ -61,7 +64,7 @@ XC1b3u6 c1top c1bit3 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
 XC1b3u7 c1top c1bit3 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
 
 * C1 TRIM SWITCHES
-* 28 um per unit cap keeps Ron C near 0.26 ns at ss_cold, and under 0.5 ns with the inputs 35 mV higher
+* 28 um per unit cap keeps Ron C near 0.25 ns at ss_cold (46 Ohm on bit 3), under the 0.5 ns budget
 * diffusion as in the amplifier, finger strips 0.29 um long, drains nf/2 strips on the bank side
 XS1b0 c1bit0 t0 cf1 cf1 sky130_fd_pr__nfet_01v8 l=0.15 nf=4 w=28
 + ad=4.06 as=6.09 pd=29.16 ps=43.74
@@ -73,8 +76,8 @@ XS1b3 c1bit3 t3 cf1 cf1 sky130_fd_pr__nfet_01v8 l=0.15 nf=32 w=224
 + ad=32.48 as=34.51 pd=233.28 ps=247.86
 
 * C2 FIXED PART
-* 15.23 um unit, R'/(beta R1) of the C1 unit, fixed part 13 units and a 10.5 um strip
-* The fixed part sits 0.5% above R'(C1+Cx)/(beta R1) to offset the droop that Ro C2 gives Iap2 near 5 MHz.
+* 17.03 um unit, R'/(beta R1) of the C1 unit, fixed part 13 units and an 11.75 um strip
+* The fixed part includes the Cx term of R'(C1+Cx)/(beta R1), set on the extracted core for a flat Iap2.
 XC2f0 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
 XC2f1 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
 XC2f2 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03

@@ -23,7 +23,7 @@ A 4-bit MIM bank in C1 and C2 trims f0, and a wake-up sequencer on sky130_fd_sc_
 ## Results
 
 The core (amplifier and network) is drawn in Magic and every whole-circuit bench simulates it as extracted; the followers, the bias block and the sequencer are simulated from their schematics with estimated junctions and wire loads.
-The figures at the three corners come from the `signoff run signoff/impart_shift.toml` of `bash .ci/run` on a clean clone of commit 13afaf8 (extracted core), collected by `scripts/corner_table.py` into `doc/results_corners.md`. Its verdict is SIGNOFF OPEN: every binding row that has a bench is met at the three corners, and the model and sequencer rows, which have no bench yet, stand in `signoff/pending`.
+The figures at the three corners come from the `signoff run signoff/impart_shift.toml` of `bash .ci/run` on a clean clone of commit 13afaf8 (extracted core), collected by `scripts/corner_table.py` into `doc/results_corners.md`. Later runs of `.ci/run` on clean clones of the commits that followed, which changed documents, records, comments and the schematic-only junction estimate of M1, gave an identical values file. Its verdict is SIGNOFF OPEN: every binding row that has a bench is met at the three corners, and the model and sequencer rows, which have no bench yet, stand in `signoff/pending`.
 
 The mismatch entry is the mean less and plus 3 sigma of 30 fixed-seed samples at tt, and a dash marks a row that the specification sets at typical only or that has no bench yet.
 

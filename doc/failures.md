@@ -34,6 +34,10 @@ The extracted network carries a metal-over-metal term at each MIM unit and the b
 
 On the extracted core Iap1 sat 0.14 to 0.17 dB below Iap2 once R2 was set for a flat Iap1, and function_gain read -1.03 dB at tt. c1top and the bank nodes had about 300 fF to vss (the top-plate bus, the bottom-plate tracks and the dummy ring), and that current never reaches cf1. The C1 array now sits over a metal1 plane on cf1 with its dummy ring on cf1, which leaves 27 fF to other nets. The network was also scaled (R by 1/1.18, C by 1.18), so that the source's fixed Cx and 200 kOhm take a smaller share. function_gain is now -0.83 dB at tt and -0.89 dB at ss_cold.
 
+## Network: the top trim code was spent at the cold crossings
+
+After the network was scaled and shielded, `make crossings` gave code 15 at ss, -40 C, 1.62 V and at ff, -40 C, 1.98 V, both with R and C low, and code 2 at ss, 85 C with R and C high. That left no code of margin at the fast end. Every unit capacitor of C1 and C2 was enlarged by 6% in area (17.19 um and 17.03 um), which lowers f0 by about one code everywhere, so the crossings now use codes 1 to 14 and the CI corners codes 2, 6 and 12.
+
 ## Bias: second stable state with pbias at vdd
 
 The first bias netlist cascoded the feed of the wide nfet line (nw) with pbias as gate. At ff_hot the operating point came up with pbias at 1.64 V, pw near 0 V and 159 uA in the g2 stack, and at tt the transient after a power-down stayed in that state (g2 8.5% high at the end of the run). The loop pbias, nw cascode, nw, pbias sink has a stable state with every device off, and the power-down clamp puts pbias exactly there. The nw feed is now uncascoded, with 9 fingers instead of 10 to offset its larger Vsd, and every corner and the 10 us supply ramp end in the enabled state.
