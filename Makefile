@@ -5,7 +5,7 @@ CONFIG := signoff/impart_shift.toml
 BENCHES := ac match tran power pd wake noise stab startup
 CORNER ?= tt
 
-.PHONY: all sequencer layout pictures check test signoff table blocks crossings dr_runs clean
+.PHONY: all sequencer layout pictures check test signoff table blocks crossings dr_runs model_records plots clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := amp network
@@ -77,6 +77,27 @@ dr_runs: all
 	@for corner in $(RECORD_CORNERS); do signoff sim records/design_review.toml dr3_op --corner $$corner | grep -E "^dr3_op" || exit 1; done
 	signoff sim records/design_review.toml dr2_pd --corner tt | grep -E "^dr2_pd"
 	cat build/signoff/design_review.sim.dr2_pd/spec/dr2_pd/tt/post.log
+
+# MODEL RECORDS AND DATASHEET PLOTS, OUTSIDE CI
+# Each run is BENCH.CORNER, two at a time. signoff sim exits non-zero on any missed row, stretch
+# rows included, so its status is printed and the scripts that read the runs check every figure.
+RECORD_RUNS := model.tt model.ss_cold model.ff_hot tran.tt tran.ss_cold tran.ff_hot
+PLOT_RUNS := ac.tt ac.ss_cold ac.ff_hot wake.tt
+PLOTS ?=
+
+model_records: all
+	$(MAKE) --no-print-directory -j2 RUNS=build/records $(RECORD_RUNS:%=sim.%)
+	$(PYTHON) model/records.py --runs build/records
+
+# The model's plots read records/model, so make model_records comes first when the model changes.
+plots: all
+	$(MAKE) --no-print-directory -j2 RUNS=build/plots $(PLOT_RUNS:%=sim.%)
+	$(PYTHON) scripts/datasheet_plots.py --runs build/plots $(PLOTS)
+
+sim.%:
+	mkdir -p $(RUNS)
+	signoff sim $(CONFIG) $(basename $*) --corner $(subst .,,$(suffix $*)) --out $(RUNS)/$(subst .,_,$*) \
+		> $(RUNS)/$(subst .,_,$*).txt 2>&1 || echo "signoff sim $* exited non-zero, see $(RUNS)/$(subst .,_,$*).txt"
 
 clean:
 	rm -rf build

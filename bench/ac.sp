@@ -61,6 +61,7 @@ let span = f0s[0]/f0s[15]
 alterparam code = $&bestcode
 reset
 ac dec 100 10k 10meg
+wrdata response.dat i(vsense1) i(vsense2)
 let mag1 = db(i(vsense1))
 let mag2 = db(i(vsense2))
 let ph2 = 180/pi*cph(i(vsense2))

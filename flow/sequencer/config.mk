@@ -1,0 +1,36 @@
+export DESIGN_NAME = sequencer
+export PLATFORM    = sky130hd
+
+SEQUENCER_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
+
+# SOURCES
+export VERILOG_FILES      = $(abspath $(SEQUENCER_FLOW)/../../rtl/sequencer.sv)
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(SEQUENCER_FLOW)/constraint.sdc
+
+# The stock flow reads the clock period from the SDC as picoseconds, but the SDC is in ns.
+export ABC_CLOCK_PERIOD_IN_PS = 50000
+
+# SLOW AND FAST CORNERS
+SEQUENCER_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(SEQUENCER_LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(SEQUENCER_LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# FLOORPLAN
+export CORE_UTILIZATION = 30
+export CORE_MARGIN      = 4
+export PLACE_DENSITY    = 0.5
+
+# TIMING REPAIR
+# Repair after the tree runs in post_cts.tcl, which reads the SDC again so that the output
+# budgets count from the built tree. SDC_FILE is erased by then, so the path goes by its own name.
+export HOLD_SLACK_MARGIN      = 0.1
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(SEQUENCER_FLOW)/post_cts.tcl
+export SEQUENCER_SDC          = $(SDC_FILE)
+
+# TIE CELL PADDING
+export PRE_DETAIL_PLACE_TCL = $(SEQUENCER_FLOW)/tie_padding.tcl
+export PRE_CTS_TCL          = $(SEQUENCER_FLOW)/tie_padding.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(SEQUENCER_FLOW)/tie_padding.tcl

@@ -1,0 +1,126 @@
+"""Model bench: block parameters, the model's figures, and its f0 against the whole circuit's."""
+
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import blocks, mismatch  # noqa: E402
+from model.section import F0_TARGET, Section, Source, f0, mismatch_db, output_noise, ripple_db, split_deg  # noqa: E402
+
+CODES = range(16)
+WHOLE_CIRCUIT = ROOT / "bench/ac.sp"
+YIELD_CORNERS = {"tt"}  # the mismatch row is given at typical only
+
+
+def whole_circuit_deck(simulator):
+    """bench/ac.sp as it stands, with its includes made absolute and the corner's header."""
+    lines = WHOLE_CIRCUIT.read_text().splitlines()
+    title, body = lines[0], []
+    for line in lines[1:]:
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if match:
+            line = f".include {ROOT / match.group(1)}"
+        if line.strip().lower() == ".end":
+            continue
+        body.append(line)
+    return "\n".join([title, simulator.header, f".include {simulator.netlist}", *body, ".end", ""])
+
+
+def nominal_section(simulator):
+    """Sections at every trim code, from the block benches at this corner."""
+    figures = simulator.run("amp", simulator.deck("amplifier parameters", blocks.amplifier_deck(1)))
+    amplifier = blocks.amplifier_from(figures)
+    noise = simulator.run("amp_noise", simulator.deck("amplifier noise", blocks.amplifier_noise_deck()),
+                          expected=["amp_noise"])
+    amplifier = amplifier.__class__(**{**amplifier.__dict__, "noise": noise["amp_noise"]})
+
+    level = simulator.run("amp_level", simulator.deck("amplifier level", blocks.amplifier_level_deck()),
+                          expected=["vo_offset"])
+    simulator.run("amp_sweep", simulator.deck("amplifier sweep", blocks.amplifier_sweep_deck(level["vo_offset"])))
+    blocks.read_sweep(simulator.folder / "amp_sweep.dat")
+
+    figures = simulator.run("follower", simulator.deck("follower parameters", blocks.follower_deck(1)))
+    noise = simulator.run("follower_noise", simulator.deck("follower noise", blocks.follower_noise_deck()),
+                          expected=["follower1_noise", "follower2_noise"])
+    followers = [blocks.follower_from(figures, index, noise=noise[f"follower{index}_noise"]) for index in "12"]
+
+    figures = simulator.run("network", simulator.deck("network parameters", blocks.network_deck(1, CODES)))
+    networks = {code: blocks.network_from(figures, code) for code in CODES}
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    return {code: Section(amplifier, networks[code], followers[0], followers[1], Source(), temperature)
+            for code in CODES}
+
+
+def main():
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if name not in os.environ:
+            sys.exit(f"model bench: {name} is not set; signoff runs this bench")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    simulator = blocks.Simulator(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+
+    # MODEL FROM THE BLOCKS
+    sections = nominal_section(simulator)
+    model_f0 = {code: f0(section) for code, section in sections.items()}
+
+    # WHOLE CIRCUIT
+    expected = ["trim_code"] + [f"f0_mhz_code{code}" for code in CODES]
+    circuit = simulator.run("whole_circuit_ac", whole_circuit_deck(simulator), expected=expected)
+    circuit_f0 = {code: circuit[f"f0_mhz_code{code}"] * 1e6 for code in CODES}
+    code = int(circuit["trim_code"])
+    section = sections[code]
+
+    # FIGURES AT THE CIRCUIT'S TRIM CODE
+    agree = {c: 100 * (model_f0[c] / circuit_f0[c] - 1) for c in CODES}
+    worst_code = max(CODES, key=lambda c: abs(agree[c]))
+    ripple1, ripple2 = ripple_db(section)
+    noise1, noise2 = output_noise(section)
+    print(f"trim_code = {code}")
+    print(f"f0_agree_pct = {agree[code]:.4f}")
+    print(f"f0_agree_worst_code_pct = {agree[worst_code]:.4f}")
+    print(f"f0_error_pct = {100 * (model_f0[code] / F0_TARGET - 1):.4f}")
+    print(f"beta = {section.amplifier.beta:.5f}")
+    print(f"ro_ohm = {section.amplifier.ro:.2f}")
+    print(f"amp_pole_mhz = {section.amplifier.pole_hz / 1e6:.1f}")
+    print(f"rp_ohm = {section.follower1.r_in:.2f}")
+    print(f"ripple_ap1_db = {ripple1:.4f}")
+    print(f"ripple_ap2_db = {ripple2:.4f}")
+    print(f"split_dev_deg = {split_deg(section):.4f}")
+    print(f"mismatch_db = {mismatch_db(section):.4f}")
+    print(f"noise_ap1_pa_rthz = {noise1 * 1e12:.3f}")
+    print(f"noise_ap2_pa_rthz = {noise2 * 1e12:.3f}")
+
+    record = {
+        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "trim_code": code,
+        "f0_model_hz": {str(c): model_f0[c] for c in CODES},
+        "f0_circuit_hz": {str(c): circuit_f0[c] for c in CODES},
+        "section": {str(c): mismatch.as_dict(sections[c]) for c in CODES},
+    }
+    (folder / "model.json").write_text(json.dumps(record, indent=1))
+    if os.environ.get("SIGNOFF_CORNER") not in YIELD_CORNERS:
+        return
+
+    # YIELD OF THE MISMATCH ROW
+    spread = mismatch.block_spreads(simulator, code)
+    estimate = mismatch.yield_estimate(section, spread)
+    print(f"mismatch_sigma_db = {estimate['sigma_db']:.4f}")
+    print(f"mismatch_mean_db = {estimate['mean_db']:.4f}")
+    print(f"mismatch_yield_pct = {estimate['yield_pct']:.3f}")
+    joined = mismatch.copies_estimate(section, spread)
+    estimate["copies"] = joined
+    print(f"mismatch_copies_sigma_db = {joined['sigma_db']:.4f}")
+
+    record.update(spread=spread, estimate=estimate)
+    (folder / "model.json").write_text(json.dumps(record, indent=1))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (blocks.SimulationError, ValueError, KeyError, OSError) as error:
+        sys.exit(f"model bench: {error}")

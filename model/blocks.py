@@ -1,0 +1,267 @@
+"""Block benches of the model: each block's parameters from ngspice, at the corner of the header."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from model.section import Amplifier, Follower, Network
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATES = ROOT / "bench/model"
+FIXTURE = ROOT / "bench/fixture.spice"
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+F_LOW = 100e3
+F_MID = 1.32e6
+SUPPLY = "Vdd vdd 0 {vdd}\n"
+SWEEP_SPAN = 0.25  # X swings about 150 mV at f0 for a 20 uA input
+SWEEP_STEP = 0.01
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Simulator:
+    """ngspice runs in one folder, on the header and netlist that the sign-off configured."""
+
+    def __init__(self, folder, header, netlist, timeout=1800):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        self.header = Path(header).read_text()
+        self.netlist = Path(netlist).resolve()
+        self.timeout = timeout
+
+    def deck(self, title, body, header=None):
+        return "\n".join([
+            title,
+            header if header is not None else self.header,
+            f".include {self.netlist}",
+            f".include {FIXTURE}",
+            body,
+            ".end",
+            "",
+        ])
+
+    def run(self, name, text, expected=()):
+        """Run a deck and return the figures that it echoed as name = value."""
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(text)
+        try:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True,
+                                  text=True, timeout=self.timeout)
+        except FileNotFoundError as error:
+            raise SimulationError("ngspice is not on PATH") from error
+        except subprocess.TimeoutExpired as error:
+            raise SimulationError(f"{name}: ngspice ran past {self.timeout} s") from error
+        log.write_text(done.stdout + done.stderr)
+        errors = [line for line in (done.stdout + done.stderr).splitlines()
+                  if re.match(r"\s*(Error|error:|.*fatal)", line) and "warning" not in line.lower()]
+        if done.returncode != 0 or errors:
+            raise SimulationError(f"{name}: ngspice failed (exit {done.returncode}): "
+                                  + "; ".join(errors[:3]) + f", see {log}")
+        figures = {}
+        for line in done.stdout.splitlines():
+            match = FIGURE.match(line)
+            if match:
+                figures[match.group(1).lower()] = float(match.group(2))
+        missing = [key for key in expected if key not in figures]
+        if missing:
+            raise SimulationError(f"{name}: no value for {', '.join(missing[:5])} in {log}")
+        return figures
+
+
+def mismatch_header(header, seed):
+    """The header with the kit's mismatch switched on and a fixed seed."""
+    text = re.sub(r"(?m)^\.param MC_MM_SWITCH=\d+", ".param MC_MM_SWITCH=1", header)
+    if ".param MC_MM_SWITCH=1" not in text:
+        raise SimulationError("the header has no MC_MM_SWITCH parameter to switch mismatch on")
+    text = re.sub(r"(?m)^\.option seed=\d+", f".option seed={seed}", text)
+    if f".option seed={seed}" not in text:
+        raise SimulationError("the header has no seed option")
+    return text
+
+
+def copies(template, count):
+    text = (TEMPLATES / template).read_text()
+    return "\n".join(text.replace("#", f"_{k}") for k in range(count))
+
+
+def echo_complex(name, expression, index=None):
+    """Echo real and imaginary parts, of one point of an ac run when index is given."""
+    point = f"[{index}]" if index is not None else ""
+    return [f"let value = {expression}",
+            f"let {name}_re = real(value{point})", f'echo "{name}_re = $&{name}_re"',
+            f"let {name}_im = imag(value{point})", f'echo "{name}_im = $&{name}_im"']
+
+
+def read_complex(figures, name):
+    return figures[f"{name}_re"] + 1j * figures[f"{name}_im"]
+
+
+def ac_points():
+    """One ac run through 100 kHz and 1.32 MHz, points 0 and 2 (ngspice's lin 2 gives one point)."""
+    return f"ac lin 3 {F_LOW:g} {F_MID:g}"
+
+
+POINTS = (("low", 0), ("mid", 2))
+
+
+# AMPLIFIER
+def amplifier_deck(count):
+    control = ["set num_threads=1"]
+    for drive in ("x", "vo"):
+        for k in range(count):
+            control.append(f"alter v{drive}_{k} acmag=1")
+            other = "vo" if drive == "x" else "x"
+            control.append(f"alter v{other}_{k} acmag=0")
+        control.append(ac_points())
+        for label, index in POINTS:
+            for k in range(count):
+                # currents into the amplifier's X and Vo pins
+                control += echo_complex(f"y{drive}_x_{label}_{k}", f"-i(vx_{k})", index)
+                control += echo_complex(f"y{drive}_vo_{label}_{k}", f"i(vio_{k})", index)
+    return SUPPLY + copies("amp.cir", count) + "\n.control\n" + "\n".join(control) + "\n.endc"
+
+
+def amplifier_from(figures, k=0):
+    w = 2 * np.pi * F_MID
+    y11 = read_complex(figures, f"yx_x_mid_{k}")
+    y21_low = read_complex(figures, f"yx_vo_low_{k}")
+    y12 = read_complex(figures, f"yvo_x_mid_{k}")
+    y22_low = read_complex(figures, f"yvo_vo_low_{k}")
+    y22 = read_complex(figures, f"yvo_vo_mid_{k}")
+    c_miller = -y12.imag / w
+    return Amplifier(gm=y21_low.real, ro=1 / y22_low.real, c_in=y11.imag / w - c_miller,
+                     c_miller=c_miller, c_out=y22.imag / w - c_miller)
+
+
+def amplifier_noise_deck():
+    return SUPPLY + copies("amp.cir", 1) + "\n".join([
+        "", ".control", "set num_threads=1",
+        f"noise v(nsense_0) vx_0 lin 1 {F_MID:g} {F_MID:g}",
+        "setplot noise1",
+        "let amp_noise = onoise_spectrum",
+        'echo "amp_noise = $&amp_noise"',
+        ".endc"])
+
+
+def amplifier_level_deck():
+    """Vo's DC level above the follower level, with R2 to that level as in the core."""
+    return SUPPLY + copies("amp.cir", 1) + "\n".join([
+        "", ".control", "set num_threads=1", "op",
+        "let vo_offset = v(vo_0) - v(cfbuf_0)", 'echo "vo_offset = $&vo_offset"', ".endc"])
+
+
+def amplifier_sweep_deck(vo_offset, span=SWEEP_SPAN, step=SWEEP_STEP):
+    """Current into the amplifier's Vo pin over a grid of X and Vo about their operating point.
+
+    Vx and Vvo step by the same amount, so the rows of the table are X and the columns Vo."""
+    return SUPPLY + f".param vo_offset={vo_offset:.6g}\n" + copies("amp_sweep.cir", 1) + "\n".join([
+        "", ".control", "set num_threads=1",
+        f"dc vx_0 {-span:g} {span:g} {step:g} vvo_0 {vo_offset - span:.6g} {vo_offset + span:.6g} {step:g}",
+        "wrdata amp_sweep.dat i(vio_0)", ".endc"])
+
+
+def read_sweep(path, span=SWEEP_SPAN, step=SWEEP_STEP):
+    """The swept current as a table over (vx, vo offsets)."""
+    points = int(round(2 * span / step)) + 1
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[0] != points * points:
+        raise SimulationError(f"{path}: expected {points * points} points of the amplifier sweep")
+    current = data[:, 1].reshape(points, points).T  # ngspice sweeps the first source fastest
+    offsets = np.linspace(-span, span, points)
+    return offsets, current
+
+
+# NETWORK
+PORTS = ("x", "vo", "cf1", "cf2")
+
+
+def network_deck(count, codes):
+    lines = [".param code=0",
+             ".param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}",
+             ".param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}",
+             SUPPLY,
+             "Vt0 t0 0 {vdd*bit0}", "Vt1 t1 0 {vdd*bit1}", "Vt2 t2 0 {vdd*bit2}", "Vt3 t3 0 {vdd*bit3}",
+             copies("network.cir", count)]
+    control = ["set num_threads=1"]
+    for code in codes:
+        control += [f"alterparam code = {code}", "reset"]
+        for drive in PORTS:
+            for k in range(count):
+                for port in PORTS:
+                    control.append(f"alter v{port}_{k} acmag={1 if port == drive else 0}")
+            control.append(ac_points())
+            for label, index in POINTS:
+                for k in range(count):
+                    for port in PORTS:
+                        control += echo_complex(f"n{code}_{drive}_{port}_{label}_{k}", f"-i(v{port}_{k})", index)
+    return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc"
+
+
+def network_from(figures, code, k=0):
+    w = 2 * np.pi * F_MID
+
+    def y(drive, port, label="mid"):
+        return read_complex(figures, f"n{code}_{drive}_{port}_{label}_{k}")
+
+    c1_branch = -y("x", "cf1")
+    c2_branch = -y("vo", "cf2")
+    x_vo = -y("x", "vo")
+    g1 = -y("x", "cf2", "low").real
+    g2 = -y("vo", "cf1", "low").real
+    z1, z2 = 1 / c1_branch, 1 / c2_branch
+    shunt = y("x", "x", "low").real - g1 - (-y("x", "cf1", "low")).real - (-y("x", "vo", "low")).real
+    return Network(
+        r1=1 / g1, r2=1 / g2, r_shunt=1 / shunt,
+        c1=-1 / (w * z1.imag), r_c1=z1.real, c2=-1 / (w * z2.imag), r_c2=z2.real,
+        c_x=(y("x", "x") - c1_branch - x_vo).imag / w,
+        c_vo=(y("vo", "vo") - c2_branch - x_vo).imag / w,
+        c_cf1=(y("cf1", "cf1") - c1_branch).imag / w,
+        c_cf2=(y("cf2", "cf2") - c2_branch).imag / w,
+        c_x_vo=x_vo.imag / w,
+    )
+
+
+# FOLLOWERS
+def follower_deck(count):
+    control = ["set num_threads=1"]
+    for drive in ("1", "2"):
+        for k in range(count):
+            control.append(f"alter iin{drive}_{k} acmag=1")
+            control.append(f"alter iin{'2' if drive == '1' else '1'}_{k} acmag=0")
+        control.append(ac_points())
+        for label, index in POINTS:
+            for k in range(count):
+                control += echo_complex(f"z{drive}_{label}_{k}", f"v(in{drive}_{k})/i(vin{drive}_{k})", index)
+                control += echo_complex(f"a{drive}_{label}_{k}", f"i(vout{drive}_{k})/i(vin{drive}_{k})", index)
+    return SUPPLY + copies("follower.cir", count) + "\n.control\n" + "\n".join(control) + "\n.endc"
+
+
+def follower_noise_deck():
+    lines = ["", ".control", "set num_threads=1"]
+    for index, plot in (("1", "noise1"), ("2", "noise2")):
+        lines += [f"noise v(nsense{index}_0) iin{index}_0 lin 1 {F_MID:g} {F_MID:g}",
+                  f"setplot {plot}",
+                  f"let follower{index}_noise = onoise_spectrum",
+                  f'echo "follower{index}_noise = $&follower{index}_noise"']
+    return SUPPLY + copies("follower.cir", 1) + "\n".join(lines + [".endc"])
+
+
+def follower_from(figures, index, k=0, noise=0.0):
+    w = 2 * np.pi * F_MID
+    z_low = read_complex(figures, f"z{index}_low_{k}")
+    z_mid = read_complex(figures, f"z{index}_mid_{k}")
+    a_low = read_complex(figures, f"a{index}_low_{k}")
+    a_mid = read_complex(figures, f"a{index}_mid_{k}")
+    # gain / (1 + j f / pole): the pole is set by the phase at 1.32 MHz against 100 kHz
+    lag = -np.angle(a_mid / a_low)
+    pole = F_MID / np.tan(lag) if abs(lag) > 1e-9 else np.inf
+    gain = abs(a_low) * np.sign(a_low.real)
+    return Follower(r_in=z_low.real, l_in=z_mid.imag / w, gain=gain, pole_hz=pole, noise=noise)

@@ -1,0 +1,162 @@
+"""Records from the model: f0 against trim code, source impedance, and THD against amplitude."""
+
+import argparse
+import csv
+import json
+import re
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import blocks, distortion  # noqa: E402
+from model.section import (Amplifier, Follower, Network, Section, Source, f0, mismatch_db,  # noqa: E402
+                           ripple_db, split_deg)
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+SOURCES_KOHM = (50, 100, 200, 300, 500, 700, 1000)
+AMPLITUDES_UA = (1, 2, 3, 5, 7, 10, 14, 20)
+TRAN_CODE = 7      # the transient bench's nominal code
+TRAN_F = 1.32e6
+OUTPUT = ROOT / "records/model"
+
+
+def fail(message):
+    sys.exit(f"records: {message}")
+
+
+def model_folder(runs, corner):
+    return runs / f"model_{corner}" / "spec/model" / corner
+
+
+def load(runs, corner):
+    path = model_folder(runs, corner) / "model.json"
+    if not path.is_file():
+        fail(f"{path} is missing; run the model bench at {corner} first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        fail(f"{path} is not readable: {error}")
+
+
+def section_of(record, code):
+    parts = record["section"][str(code)]
+    return Section(Amplifier(**parts["amplifier"]), Network(**parts["network"]), Follower(**parts["follower1"]),
+                   Follower(**parts["follower2"]), Source(**parts["source"]), parts["temperature"])
+
+
+def write(name, header, rows):
+    OUTPUT.mkdir(parents=True, exist_ok=True)
+    with open(OUTPUT / name, "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(header)
+        table.writerows(rows)
+    print(f"wrote {(OUTPUT / name).relative_to(ROOT)} ({len(rows)} rows)")
+
+
+# F0 AGAINST CODE
+def f0_codes(runs):
+    rows = []
+    for corner in CORNERS:
+        record = load(runs, corner)
+        for code in range(16):
+            model = record["f0_model_hz"][str(code)] / 1e6
+            circuit = record["f0_circuit_hz"][str(code)] / 1e6
+            rows.append([corner, code, f"{model:.5f}", f"{circuit:.5f}"])
+        agree = [100 * (float(row[2]) / float(row[3]) - 1) for row in rows if row[0] == corner]
+        print(f"{corner}: model against transistors over codes 0 to 15: {min(agree):+.3f} to {max(agree):+.3f} %")
+    write("f0_codes.csv", ["corner", "code", "f0_model_mhz", "f0_transistor_mhz"], rows)
+
+
+# SOURCE IMPEDANCE
+def source_impedance(runs):
+    rows = []
+    for corner in CORNERS:
+        record = load(runs, corner)
+        code = record["trim_code"]
+        section = section_of(record, code)
+        nominal = f0(section)
+        for kohm in SOURCES_KOHM:
+            loaded = replace(section, source=Source(r=kohm * 1e3, c=0.5e-12))
+            ripple1, ripple2 = ripple_db(loaded)
+            rows.append([corner, code, kohm, f"{ripple1:.4f}", f"{ripple2:.4f}", f"{split_deg(loaded):.4f}",
+                         f"{100 * (f0(loaded) / nominal - 1):.3f}", f"{mismatch_db(loaded):.4f}"])
+    write("source_impedance.csv", ["corner", "code", "rsource_kohm", "ripple_ap1_db", "ripple_ap2_db",
+                                   "split_dev_deg", "f0_shift_pct", "mismatch_db"], rows)
+
+
+# THD AGAINST AMPLITUDE
+def transistor_thd(runs, corner):
+    path = runs / f"tran_{corner}.txt"
+    if not path.is_file():
+        fail(f"{path} is missing; run the tran bench at {corner} first")
+    text = path.read_text()
+    values = {}
+    for name in ("thd_ap1_db", "thd_ap2_db"):
+        match = re.search(rf"\b{name}=([-+0-9.eE]+)", text)
+        if not match:
+            fail(f"{path} has no {name}")
+        values[name] = float(match.group(1))
+    return values["thd_ap1_db"], values["thd_ap2_db"]
+
+
+def thd_amplitude(runs):
+    rows, anchors = [], []
+    for corner in CORNERS:
+        record = load(runs, corner)
+        section = section_of(record, TRAN_CODE)
+        try:
+            characteristic = distortion.Characteristic(*blocks.read_sweep(model_folder(runs, corner) / "amp_sweep.dat"))
+        except (OSError, ValueError, blocks.SimulationError) as error:
+            fail(f"amplifier sweep at {corner}: {error}")
+        measured = transistor_thd(runs, corner)
+        raw_anchor = distortion.thd_db(section, characteristic, 10e-6, TRAN_F)
+        offset = [measured[index] - raw_anchor[index] for index in range(2)]
+        anchors.append([corner, *(f"{value:.2f}" for value in (*measured, *raw_anchor, *offset))])
+        for amplitude in AMPLITUDES_UA:
+            raw = distortion.thd_db(section, characteristic, amplitude * 1e-6, TRAN_F)
+            rows.append([corner, amplitude, f"{raw[0] + offset[0]:.2f}", f"{raw[1] + offset[1]:.2f}",
+                         f"{raw[0]:.2f}", f"{raw[1]:.2f}"])
+    write("thd_amplitude.csv", ["corner", "amplitude_ua", "thd_ap1_db", "thd_ap2_db", "model_ap1_db",
+                                "model_ap2_db"], rows)
+    write("thd_anchor.csv", ["corner", "transistor_ap1_db", "transistor_ap2_db", "model_ap1_db", "model_ap2_db",
+                             "offset_ap1_db", "offset_ap2_db"], anchors)
+
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("records", nargs="*", help="f0, source or thd; default: all three")
+    parser.add_argument("--runs", type=Path, default=ROOT / "build/records")
+    options = parser.parse_args()
+    options.records = options.records or ["f0", "source", "thd"]
+    jobs = {"f0": f0_codes, "source": source_impedance, "thd": thd_amplitude}
+    unknown = [name for name in options.records if name not in jobs]
+    if unknown:
+        fail(f"no record named {', '.join(unknown)}; choose from {', '.join(jobs)}")
+    for name in options.records:
+        jobs[name](options.runs)
+    (OUTPUT / "runs.txt").write_text(
+        "The files here are written by model/records.py (make model_records) from the runs of\n"
+        f"`signoff sim signoff/impart_shift.toml model --corner C` and, for the THD anchor, of the tran\n"
+        f"bench, at {', '.join(CORNERS)}, in {options.runs.relative_to(ROOT) if options.runs.is_relative_to(ROOT) else options.runs}.\n"
+        f"Last written from commit {commit()}: {', '.join(options.records)}.\n")
+
+
+if __name__ == "__main__":
+    main()

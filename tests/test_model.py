@@ -1,0 +1,96 @@
+"""Known answers of the section model: ideal parts give the exact all-pass at the designed f0."""
+
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from model.section import (Follower, f0, ideal, mismatch_db, output_noise, response, ripple_db, split_deg,
+                           worst)
+
+F0 = 1.32e6
+GRID = np.geomspace(10e3, 10e6, 61)
+
+
+def allpass(frequencies, f0_design):
+    ratio = 1j * np.asarray(frequencies) / f0_design
+    return (1 - ratio) / (1 + ratio)
+
+
+def test_ideal_section_is_the_exact_allpass():
+    h1, h2 = response(ideal(F0), GRID)
+    expected = allpass(GRID, F0)
+    assert np.max(np.abs(h2 - expected)) < 1e-6
+    assert np.max(np.abs(h1 + expected)) < 1e-6
+
+
+def test_ideal_figures():
+    section = ideal(F0)
+    assert f0(section) == pytest.approx(F0, rel=1e-6)
+    assert max(abs(value) for value in ripple_db(section)) < 1e-5
+    assert abs(split_deg(section)) < 1e-5
+    assert abs(mismatch_db(section)) < 1e-5
+
+
+@pytest.mark.parametrize("f0_design", [0.8e6, 2.5e6])
+def test_designed_f0_moves_with_r1(f0_design):
+    assert f0(ideal(f0_design, r1=7.5e3)) == pytest.approx(f0_design, rel=1e-6)
+
+
+def test_factor_two_in_r1_is_caught():
+    section = ideal(F0)
+    doubled = replace(section, network=replace(section.network, r1=2 * section.network.r1))
+    h1, h2 = response(doubled, GRID)
+    assert np.max(np.abs(h2 - allpass(GRID, F0))) > 0.1
+    assert abs(f0(doubled) / F0 - 1) > 0.1
+    assert abs(ripple_db(doubled)[0]) > 1
+
+
+def test_swapped_amplifier_sign_is_caught():
+    section = ideal(F0)
+    swapped = replace(section, amplifier=replace(section.amplifier, gm=-section.amplifier.gm))
+    h1, h2 = response(swapped, GRID)
+    assert np.max(np.abs(h2 - allpass(GRID, F0))) > 0.5
+    assert abs(split_deg(swapped)) > 10
+
+
+def test_swapped_follower_sign_is_caught():
+    section = ideal(F0)
+    inverted = replace(section, follower1=replace(section.follower1, gain=-1.0))
+    assert abs(split_deg(inverted)) > 170
+
+
+def test_unequal_outputs_in_both_orders():
+    section = ideal(F0)
+    for gain1, gain2, expected in ((1.0, 0.9, 20 * np.log10(1 / 0.9)), (0.9, 1.0, 20 * np.log10(0.9))):
+        unequal = replace(section, follower1=replace(section.follower1, gain=gain1),
+                          follower2=replace(section.follower2, gain=gain2))
+        assert mismatch_db(unequal) == pytest.approx(expected, abs=1e-6)
+
+
+def test_worst_keeps_the_sign_in_both_orders():
+    assert worst([0.1, -0.3, 0.2]) == -0.3
+    assert worst([-0.1, 0.3, -0.2]) == 0.3
+
+
+def test_follower_pole_lags():
+    follower = Follower(r_in=20, l_in=1e-6, gain=1, pole_hz=10e6)
+    assert np.angle(follower.a_i(10e6), deg=True) == pytest.approx(-45)
+    assert follower.z_in(0) == 20
+
+
+def test_resistor_noise_of_the_ideal_section():
+    # With ideal parts, R1's noise current i gives |Iap1| = |i| and |Iap2| = 2|i| w C1 / |G1 + j w C1|,
+    # sqrt(2)|i| at f0, and R2's noise current reaches Iap1 alone, because the amplifier holds Vo.
+    section = ideal(F0)
+    thermal = 4 * 1.380649e-23 * section.temperature
+    r1, r2 = section.network.r1, section.network.r2
+    noise1, noise2 = output_noise(section, frequency=F0)
+    assert noise1 == pytest.approx(np.sqrt(thermal / r1 + thermal / r2), rel=1e-6)
+    assert noise2 == pytest.approx(np.sqrt(2 * thermal / r1), rel=1e-6)
+
+
+def test_no_crossing_is_an_error():
+    section = ideal(F0)
+    with pytest.raises(ValueError):
+        f0(section, low=10e6, high=20e6)
