@@ -1,4 +1,4 @@
-impart-shift operating point: DC in R2, M1's current, the g2 headroom and the output bias
+impart-shift operating point: DC in R2, M1's current, the g2 headroom, the output bias and the followers' headroom
 .include bench/fixture.spice
 
 * SUPPLY AND CONTROL
@@ -46,5 +46,13 @@ let iap1_ua = i(vsense1)*1e6
 let iap2_ua = i(vsense2)*1e6
 echo "iap1_ua = $&iap1_ua"
 echo "iap2_ua = $&iap2_ua"
+
+* FOLLOWER 1: CASCODE GATE, WHICH IS ALSO ITS AMPLIFIER'S OUTPUT, AND THE PULL-UP
+let cascode_gate_v = v(xfollower1.gate)
+let pullup_vsd_mv = (v(vdd) - v(xfollower1.gate))*1e3
+let pullup_vdsat_mv = abs(@m.xfollower1.xcore.xmload.msky130_fd_pr__pfet_01v8[vdsat])*1e3
+echo "cascode_gate_v = $&cascode_gate_v"
+echo "pullup_vsd_mv = $&pullup_vsd_mv"
+echo "pullup_vdsat_mv = $&pullup_vdsat_mv"
 .endc
 .end

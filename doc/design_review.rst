@@ -8,7 +8,7 @@ slow, cold corner (M2 in its own p-well, a source feed into X, Ma doubled, the n
 it was adopted, with the three CI corners, the crossings and a 30-sample mismatch run simulated on the changed
 netlists (DR-18 to DR-22).
 The table keeps each fault that held, its fix and what covers it now.
-"Not run yet" means exactly that: the named test or run does not exist yet and the case stands in ``signoff/pending``.
+Every case now has a test or a run; the figures quoted are from the runs named.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ The table keeps each fault that held, its fix and what covers it now.
      - At tt, mid code, with Cx = 1 pF and the first-order conditions R2 = beta R' and beta C2 = C1 + Cx, the source's 200 kOhm and Cx take current that never reaches one follower: ripple_ap1 -0.8 dB, ripple_ap2 +0.47 dB, split 4.5 deg, outputs 0.35 dB apart.
      - high
      - Exact conditions R2 = beta R' (C1 + Cx)/C1 and beta C2 = R' (C1 + Cx)/R1, with the C2 bank step R'/(beta R1) of the C1 step. A matching shunt from X to the quiet line xq makes both outputs lose the same share. R2 is centred on the codes that the corners use.
-     - ``ac`` and ``match`` at tt and ss_cold. The model with only these errors is not run yet.
+     - ``ac`` and ``match`` at tt and ss_cold. The model's error terms (``make model_records``, records/model/error_terms.csv) take out the source, the shunt and each parasitic one at a time at each corner, and its source record sweeps the source from 50 kOhm to 1 MOhm.
    * - DR-2
      - With M2's gate on vdd, power-down leaves M2 on and 90 to 120 uA flowing through R2 at tt.
      - high
@@ -38,7 +38,7 @@ The table keeps each fault that held, its fix and what covers it now.
      - At ss_cold the follower inputs sit at 0.75 V and a cascode with its body on vss needs 1.56 to 1.62 V on its gate, so the loop saturates and Rp rises toward 400 Ohm.
      - high
      - Cascode nfets in isolated p-wells with body tied to source, and at least 90 uA DC in each output.
-     - ``follower_block`` and ``ac`` at ss_cold; the follower bench prints Rp to 5 MHz. The operating point listing the cascode gate and the pull-up's Vds against its Vdsat is not run yet.
+     - ``follower_block`` and ``ac`` at ss_cold; the follower bench prints Rp to 5 MHz. ``make dr_runs`` (bench ``dr3_op``) lists follower 1's cascode gate and the source-drain voltage of its amplifier's pull-up against the pull-up's Vdsat: 1.35 V, 450 mV against 72 mV at tt; 1.48 V, 137 mV against 60 mV at ss_cold; 1.24 V, 738 mV against 81 mV at ff_hot; 271 mV against 71 mV at tt with 1.62 V.
    * - DR-5
      - nfet trim switches with body on vss have 0 to 0.07 V of overdrive at ss_cold, so their on-resistance is 5 to 8 times the tt value.
      - medium
@@ -53,7 +53,7 @@ The table keeps each fault that held, its fix and what covers it now.
      - The ripple and split budgets used one share per term. At ff_hot with each term at its share, ripple_ap2 reads -0.62 dB and the split 2.9 deg.
      - high
      - R2, C2 and the shunt are sized from the typical beta, Ro, Rp and Cx that block benches measure, and only spreads are budgeted.
-     - ``ac`` and ``tran`` at ff_hot. The model's term-by-term run and the ss 85 C crossing are not run yet.
+     - ``ac`` and ``tran`` at ff_hot. The model's term-by-term run (records/model/error_terms.csv) at tt, ss_cold and ff_hot; the ss 85 C crossings in doc/crossings.md.
    * - DR-8
      - A start-up or wake figure taken against the last sample of its own run reads 0 on a dead circuit.
      - medium

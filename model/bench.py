@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import blocks, mismatch  # noqa: E402
-from model.section import F0_TARGET, Section, Source, f0, mismatch_db, output_noise, ripple_db, split_deg  # noqa: E402
+from model.section import (F0_TARGET, Section, Source, f0, mismatch_db, output_noise, ripple_db,  # noqa: E402
+                           split_deg, vo_pole_hz)
 
 CODES = range(16)
 WHOLE_CIRCUIT = ROOT / "bench/ac.sp"
@@ -85,7 +86,7 @@ def main():
     print(f"f0_error_pct = {100 * (model_f0[code] / F0_TARGET - 1):.4f}")
     print(f"beta = {section.amplifier.beta:.5f}")
     print(f"ro_ohm = {section.amplifier.ro:.2f}")
-    print(f"amp_pole_mhz = {section.amplifier.pole_hz / 1e6:.1f}")
+    print(f"vo_pole_mhz = {vo_pole_hz(section) / 1e6:.1f}")
     print(f"rp_ohm = {section.follower1.r_in:.2f}")
     print(f"ripple_ap1_db = {ripple1:.4f}")
     print(f"ripple_ap2_db = {ripple2:.4f}")

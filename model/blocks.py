@@ -112,21 +112,27 @@ def ac_points():
 POINTS = (("low", 0), ("mid", 2))
 
 
-# AMPLIFIER
-def amplifier_deck(count):
-    control = ["set num_threads=1"]
-    for drive in ("x", "vo"):
+def driven_in_turn(count, sources, measures):
+    """Control lines: one ac run for each source driven alone, echoing measures(drive, k) at both points."""
+    control = []
+    for drive, source in sources.items():
         for k in range(count):
-            control.append(f"alter v{drive}_{k} acmag=1")
-            other = "vo" if drive == "x" else "x"
-            control.append(f"alter v{other}_{k} acmag=0")
+            for other in sources.values():
+                control.append(f"alter {other}_{k} acmag={1 if other == source else 0}")
         control.append(ac_points())
         for label, index in POINTS:
             for k in range(count):
-                # currents into the amplifier's X and Vo pins
-                control += echo_complex(f"y{drive}_x_{label}_{k}", f"-i(vx_{k})", index)
-                control += echo_complex(f"y{drive}_vo_{label}_{k}", f"i(vio_{k})", index)
-    return SUPPLY + copies("amp.cir", count) + "\n.control\n" + "\n".join(control) + "\n.endc"
+                for name, expression in measures(drive, k):
+                    control += echo_complex(f"{name}_{label}_{k}", expression, index)
+    return control
+
+
+# AMPLIFIER
+def amplifier_deck(count):
+    # currents into the amplifier's X and Vo pins
+    control = driven_in_turn(count, {"x": "vx", "vo": "vvo"},
+                             lambda drive, k: [(f"y{drive}_x", f"-i(vx_{k})"), (f"y{drive}_vo", f"i(vio_{k})")])
+    return SUPPLY + copies("amp.cir", count) + "\n.control\nset num_threads=1\n" + "\n".join(control) + "\n.endc"
 
 
 def amplifier_from(figures, k=0):
@@ -193,15 +199,8 @@ def network_deck(count, codes):
     control = ["set num_threads=1"]
     for code in codes:
         control += [f"alterparam code = {code}", "reset"]
-        for drive in PORTS:
-            for k in range(count):
-                for port in PORTS:
-                    control.append(f"alter v{port}_{k} acmag={1 if port == drive else 0}")
-            control.append(ac_points())
-            for label, index in POINTS:
-                for k in range(count):
-                    for port in PORTS:
-                        control += echo_complex(f"n{code}_{drive}_{port}_{label}_{k}", f"-i(v{port}_{k})", index)
+        control += driven_in_turn(count, {port: f"v{port}" for port in PORTS},
+                                  lambda drive, k: [(f"n{code}_{drive}_{port}", f"-i(v{port}_{k})") for port in PORTS])
     return "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc"
 
 
@@ -231,17 +230,10 @@ def network_from(figures, code, k=0):
 
 # FOLLOWERS
 def follower_deck(count):
-    control = ["set num_threads=1"]
-    for drive in ("1", "2"):
-        for k in range(count):
-            control.append(f"alter iin{drive}_{k} acmag=1")
-            control.append(f"alter iin{'2' if drive == '1' else '1'}_{k} acmag=0")
-        control.append(ac_points())
-        for label, index in POINTS:
-            for k in range(count):
-                control += echo_complex(f"z{drive}_{label}_{k}", f"v(in{drive}_{k})/i(vin{drive}_{k})", index)
-                control += echo_complex(f"a{drive}_{label}_{k}", f"i(vout{drive}_{k})/i(vin{drive}_{k})", index)
-    return SUPPLY + copies("follower.cir", count) + "\n.control\n" + "\n".join(control) + "\n.endc"
+    control = driven_in_turn(count, {"1": "iin1", "2": "iin2"},
+                             lambda drive, k: [(f"z{drive}", f"v(in{drive}_{k})/i(vin{drive}_{k})"),
+                                               (f"a{drive}", f"i(vout{drive}_{k})/i(vin{drive}_{k})")])
+    return SUPPLY + copies("follower.cir", count) + "\n.control\nset num_threads=1\n" + "\n".join(control) + "\n.endc"
 
 
 def follower_noise_deck():

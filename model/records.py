@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import blocks, distortion  # noqa: E402
 from model.section import (Amplifier, Follower, Network, Section, Source, f0, mismatch_db,  # noqa: E402
-                           ripple_db, split_deg)
+                           output_noise, ripple_db, split_deg, vo_pole_hz)
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SOURCES_KOHM = (50, 100, 200, 300, 500, 700, 1000)
@@ -71,6 +71,69 @@ def f0_codes(runs):
         agree = [100 * (float(row[2]) / float(row[3]) - 1) for row in rows if row[0] == corner]
         print(f"{corner}: model against transistors over codes 0 to 15: {min(agree):+.3f} to {max(agree):+.3f} %")
     write("f0_codes.csv", ["corner", "code", "f0_model_mhz", "f0_transistor_mhz"], rows)
+
+
+# PARAMETERS AND YIELD
+def parameters(runs):
+    rows, estimates = [], []
+    for corner in CORNERS:
+        record = load(runs, corner)
+        code = record["trim_code"]
+        section = section_of(record, code)
+        amp, net, follower = section.amplifier, section.network, section.follower1
+        noise1, noise2 = output_noise(section)
+        rows.append([corner, code, f"{amp.beta:.4f}", f"{amp.ro:.1f}", f"{amp.gm * 1e3:.3f}",
+                     f"{amp.c_in * 1e15:.1f}", f"{amp.c_miller * 1e15:.1f}", f"{amp.c_out * 1e15:.1f}",
+                     f"{vo_pole_hz(section) / 1e6:.1f}", f"{net.r1 / 1e3:.3f}", f"{net.r2 / 1e3:.3f}",
+                     f"{net.c1 * 1e12:.3f}", f"{net.c2 * 1e12:.3f}", f"{net.c_x * 1e15:.1f}",
+                     f"{follower.r_in:.2f}", f"{follower.gain:.4f}", f"{noise1 * 1e12:.2f}", f"{noise2 * 1e12:.2f}"])
+        if "estimate" in record:
+            estimate = record["estimate"]
+            estimates.append([corner, code, estimate["draws"], estimate["seed"], f"{estimate['mean_db']:.4f}",
+                              f"{estimate['sigma_db']:.4f}", f"{estimate['yield_pct']:.3f}",
+                              estimate["copies"]["samples"], f"{estimate['copies']['mean_db']:.4f}",
+                              f"{estimate['copies']['sigma_db']:.4f}"])
+    write("parameters.csv", ["corner", "code", "beta", "ro_ohm", "gm_ms", "c_in_ff", "c_miller_ff", "c_out_ff",
+                             "vo_pole_mhz", "r1_kohm", "r2_kohm", "c1_pf", "c2_pf", "c_x_ff", "rp_ohm",
+                             "follower_gain", "noise_ap1_pa_rthz", "noise_ap2_pa_rthz"], rows)
+    if not estimates:
+        fail("no model run holds the yield estimate")
+    write("yield.csv", ["corner", "code", "draws", "seed", "mean_db", "sigma_db", "yield_pct", "copies",
+                        "copies_mean_db", "copies_sigma_db"], estimates)
+
+
+# ERROR TERMS
+# Each term is taken out alone, leaving the rest of the model as extracted.
+TERMS = {
+    "amplifier Ro and capacitances": lambda s: replace(s, amplifier=replace(
+        s.amplifier, gm=s.amplifier.beta / 1e-6, ro=1e-6, c_in=0, c_miller=0, c_out=0)),
+    "amplifier capacitances": lambda s: replace(s, amplifier=replace(s.amplifier, c_in=0, c_miller=0, c_out=0)),
+    "follower input impedance": lambda s: replace(s, follower1=replace(s.follower1, r_in=0, l_in=0),
+                                                  follower2=replace(s.follower2, r_in=0, l_in=0)),
+    "follower gain and pole": lambda s: replace(s, follower1=replace(s.follower1, gain=1, pole_hz=np.inf),
+                                                follower2=replace(s.follower2, gain=1, pole_hz=np.inf)),
+    "source": lambda s: replace(s, source=Source(r=np.inf, c=0)),
+    "matching shunt": lambda s: replace(s, network=replace(s.network, r_shunt=np.inf)),
+    "C1 and C2 series resistance": lambda s: replace(s, network=replace(s.network, r_c1=0, r_c2=0)),
+    "network port capacitances": lambda s: replace(s, network=replace(
+        s.network, c_x=0, c_vo=0, c_cf1=0, c_cf2=0, c_x_vo=0)),
+}
+
+
+def error_terms(runs):
+    rows = []
+    for corner in CORNERS:
+        record = load(runs, corner)
+        code = record["trim_code"]
+        section = section_of(record, code)
+        nominal = f0(section)
+        for name, without in [("none (full model)", lambda s: s), *TERMS.items()]:
+            changed = without(section)
+            ripple1, ripple2 = ripple_db(changed)
+            rows.append([corner, code, name, f"{ripple1:.4f}", f"{ripple2:.4f}", f"{split_deg(changed):.4f}",
+                         f"{100 * (f0(changed) / nominal - 1):.3f}"])
+    write("error_terms.csv", ["corner", "code", "taken_out", "ripple_ap1_db", "ripple_ap2_db", "split_dev_deg",
+                              "f0_shift_pct"], rows)
 
 
 # SOURCE IMPEDANCE
@@ -141,11 +204,12 @@ def commit():
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("records", nargs="*", help="f0, source or thd; default: all three")
+    parser.add_argument("records", nargs="*", help="f0, parameters, terms, source or thd; default: all")
     parser.add_argument("--runs", type=Path, default=ROOT / "build/records")
     options = parser.parse_args()
-    options.records = options.records or ["f0", "source", "thd"]
-    jobs = {"f0": f0_codes, "source": source_impedance, "thd": thd_amplitude}
+    jobs = {"f0": f0_codes, "parameters": parameters, "terms": error_terms, "source": source_impedance,
+            "thd": thd_amplitude}
+    options.records = options.records or list(jobs)
     unknown = [name for name in options.records if name not in jobs]
     if unknown:
         fail(f"no record named {', '.join(unknown)}; choose from {', '.join(jobs)}")

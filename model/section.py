@@ -21,10 +21,6 @@ class Amplifier:
     def beta(self):
         return self.gm * self.ro
 
-    @property
-    def pole_hz(self):
-        """The amplifier's own pole at Vo, unloaded."""
-        return 1 / (2 * np.pi * self.ro * (self.c_out + self.c_miller))
 
 
 @dataclass(frozen=True)
@@ -151,6 +147,12 @@ def response(section, frequencies):
 
 
 # FIGURES
+def vo_pole_hz(section):
+    """The pole at Vo: Ro against C2 to its virtual ground and the node's own capacitance."""
+    amp, net = section.amplifier, section.network
+    return 1 / (2 * np.pi * amp.ro * (amp.c_out + amp.c_miller + net.c2 + net.c_vo + net.c_x_vo))
+
+
 def f0(section, low=200e3, high=8e6, points=400):
     """Frequency at which Iap2 lags the input by 90 deg, from a log grid refined by bisection."""
     grid = np.geomspace(low, high, points)

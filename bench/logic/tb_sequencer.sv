@@ -197,41 +197,26 @@ module tb_sequencer;
     end
   endtask
 
-  task automatic reset_in_hold(input int index);
+  // One input dips low after wake: rst_n within the hold count, or wake itself within the ready count.
+  task automatic dip(input int index, input bit on_reset);
     int edges;
     int length;
-    edges = draw_range(SYNC_EDGES, SYNC_EDGES + HOLD_CYCLES - 1);
+    logic wake_low;
+    logic rst_n_low;
+    wake_low = on_reset;
+    rst_n_low = !on_reset;
+    edges = draw_range(SYNC_EDGES, SYNC_EDGES + (on_reset ? HOLD_CYCLES : READY_CYCLES) - 1);
     length = draw(4);
-    step = $sformatf("sequence %0d, rst_n low at %0d edges for %0d edges", index, edges, length);
+    step = $sformatf("sequence %0d, %s low at %0d edges for %0d edges", index, on_reset ? "rst_n" : "wake",
+                     edges, length);
     after_edges(1, draw_phase());
     drive(1'b1, 1'b1);
     if (length == 0) begin
       after_edges(edges - 1, 0.0);
-      short_pulse(1'b1, 1'b0, 1'b1, 1'b1);
+      short_pulse(wake_low, rst_n_low, 1'b1, 1'b1);
     end else begin
       after_edges(edges, draw_phase());
-      drive(1'b1, 1'b0);
-      after_edges(length, draw_phase());
-      drive(1'b1, 1'b1);
-    end
-    after_edges(draw_range(1, 2 * READY_CYCLES), draw_phase());
-    drive(1'b0, 1'b1);
-  endtask
-
-  task automatic wake_dip(input int index);
-    int edges;
-    int length;
-    edges = draw_range(SYNC_EDGES, SYNC_EDGES + READY_CYCLES - 1);
-    length = draw(4);
-    step = $sformatf("sequence %0d, wake low at %0d edges for %0d edges", index, edges, length);
-    after_edges(1, draw_phase());
-    drive(1'b1, 1'b1);
-    if (length == 0) begin
-      after_edges(edges - 1, 0.0);
-      short_pulse(1'b0, 1'b1, 1'b1, 1'b1);
-    end else begin
-      after_edges(edges, draw_phase());
-      drive(1'b0, 1'b1);
+      drive(wake_low, rst_n_low);
       after_edges(length, draw_phase());
       drive(1'b1, 1'b1);
     end
@@ -315,8 +300,8 @@ module tb_sequencer;
       after_edges(draw_range(1, 4), 0.0);
       case (draw(5))
         0: wake_pulse(index);
-        1: reset_in_hold(index);
-        2: wake_dip(index);
+        1: dip(index, 1'b1);
+        2: dip(index, 1'b0);
         3: clock_stopped(index);
         default: wake_under_reset(index);
       endcase

@@ -1,0 +1,152 @@
+#!/usr/bin/env python3
+"""Fill the generated tables of doc/datasheet.md and README.md from a sign-off run and the model records."""
+
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from results_table import limit_text
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff/impart_shift.limits.toml"
+RECORDS = ROOT / "records/model"
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+# Where each bench's figures come from, in the run that made them
+SOURCES = {
+    "ac": "transistors, extracted core", "match": "transistors, extracted core",
+    "tran": "transistors, extracted core", "power": "transistors, extracted core",
+    "pd": "transistors, extracted core", "wake": "transistors, extracted core",
+    "noise": "transistors, extracted core", "stab": "transistors, extracted core",
+    "startup": "transistors, extracted core",
+    "model": "model from block benches (extracted core), against transistors",
+    "seq": "RTL and gate netlist in Icarus",
+    "flow": "routed sky130_fd_sc_hd layout (OpenROAD)",
+}
+
+
+def fail(message):
+    sys.exit(f"datasheet_tables: {message}")
+
+
+def read_csv(path):
+    if not path.is_file():
+        fail(f"{path.relative_to(ROOT)} is missing")
+    with path.open(newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        fail(f"{path.relative_to(ROOT)} holds no row")
+    return rows
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return lines
+
+
+# SIGN-OFF ROWS
+def corner_rows(values_path, with_source):
+    rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
+    cells = {}
+    with Path(values_path).open() as handle:
+        for entry in csv.DictReader(handle):
+            corner = entry["where"].split(",")[0].strip()
+            text = f"{float(entry['value']):.4g}"
+            if "sigma" in entry["where"]:
+                text = f"{text} ({entry['where'].split(',', 1)[1].strip()})"
+            cells.setdefault((entry["row"], corner), []).append(text)
+    if not cells:
+        fail(f"{values_path} holds no figure")
+    out = []
+    for name, row in rows.items():
+        figures = [" and ".join(cells.get((name, corner), [])) or "-" for corner in CORNERS]
+        line = [name, row.get("unit", ""), limit_text(row), *figures]
+        if with_source:
+            line.append(SOURCES[row["figure"].split(".")[0]])
+        out.append(line)
+    return out
+
+
+def trim_rows():
+    codes = {}
+    for entry in read_csv(RECORDS / "f0_codes.csv"):
+        codes.setdefault(int(entry["code"]), {})[entry["corner"]] = entry
+    rows = []
+    for code in sorted(codes):
+        row = [code]
+        for corner in CORNERS:
+            entry = codes[code][corner]
+            row += [f"{float(entry['f0_transistor_mhz']):.4f}", f"{float(entry['f0_model_mhz']):.4f}"]
+        rows.append(row)
+    return rows
+
+
+def source_rows():
+    return [[entry["corner"], entry["code"], entry["rsource_kohm"], entry["ripple_ap1_db"], entry["ripple_ap2_db"],
+             entry["split_dev_deg"], entry["f0_shift_pct"]] for entry in read_csv(RECORDS / "source_impedance.csv")]
+
+
+def parameter_rows():
+    names = [("beta", "beta"), ("ro_ohm", "Ro (Ohm)"), ("gm_ms", "gm of M1 (mS)"), ("c_in_ff", "Cx of M1 (fF)"),
+             ("c_miller_ff", "Cgd of M1 (fF)"), ("c_out_ff", "C at Vo, amplifier (fF)"),
+             ("vo_pole_mhz", "pole at Vo with C2 (MHz)"), ("r1_kohm", "R1 (kOhm)"), ("r2_kohm", "R2 (kOhm)"),
+             ("c1_pf", "C1 at the code (pF)"), ("c2_pf", "C2 at the code (pF)"), ("c_x_ff", "network C at X (fF)"),
+             ("rp_ohm", "follower input resistance (Ohm)"), ("follower_gain", "follower current gain"),
+             ("noise_ap1_pa_rthz", "model noise of Iap1 (pA/rtHz)"),
+             ("noise_ap2_pa_rthz", "model noise of Iap2 (pA/rtHz)")]
+    entries = {entry["corner"]: entry for entry in read_csv(RECORDS / "parameters.csv")}
+    rows = [["trim code", *(entries[corner]["code"] for corner in CORNERS)]]
+    rows += [[label, *(entries[corner][key] for corner in CORNERS)] for key, label in names]
+    return rows
+
+
+def term_rows():
+    return [[entry["corner"], entry["taken_out"], entry["ripple_ap1_db"], entry["ripple_ap2_db"],
+             entry["split_dev_deg"], entry["f0_shift_pct"]] for entry in read_csv(RECORDS / "error_terms.csv")]
+
+
+def thd_rows():
+    return [[entry["corner"], entry["transistor_ap1_db"], entry["model_ap1_db"], entry["transistor_ap2_db"],
+             entry["model_ap2_db"]] for entry in read_csv(RECORDS / "thd_anchor.csv")]
+
+
+def replace_block(path, name, lines):
+    text = path.read_text()
+    begin, end = f"<!-- BEGIN {name} -->", f"<!-- END {name} -->"
+    pattern = re.compile(re.escape(begin) + r".*?" + re.escape(end), re.S)
+    if not pattern.search(text):
+        fail(f"{path.relative_to(ROOT)} has no {begin} ... {end} block")
+    block = "\n".join([begin, *lines, end])
+    path.write_text(pattern.sub(lambda _: block, text))
+
+
+def main(values_path, run_name):
+    if not Path(values_path).is_file():
+        fail(f"{values_path} is missing; run signoff run first")
+    note = f"Generated by scripts/datasheet_tables.py from the spec/values.csv of {run_name}."
+    datasheet = ROOT / "doc/datasheet.md"
+    replace_block(datasheet, "corner table", [note, ""] + table(
+        ["Row", "Unit", "Limit", *CORNERS, "Source"], corner_rows(values_path, with_source=True)))
+    replace_block(ROOT / "README.md", "corner table", [note, ""] + table(
+        ["Row", "Unit", "Limit", *CORNERS], corner_rows(values_path, with_source=False)))
+    records = "Generated by scripts/datasheet_tables.py from records/model (make model_records)."
+    replace_block(datasheet, "trim table", [records, ""] + table(
+        ["Code", *(f"{corner} {kind}" for corner in CORNERS for kind in ("transistors", "model"))], trim_rows()))
+    replace_block(datasheet, "parameter table", [records, ""] + table(["Parameter", *CORNERS], parameter_rows()))
+    replace_block(datasheet, "source table", [records, ""] + table(
+        ["Corner", "Code", "Source (kOhm)", "Ripple Iap1 (dB)", "Ripple Iap2 (dB)", "Split (deg)", "f0 shift (%)"],
+        source_rows()))
+    replace_block(datasheet, "term table", [records, ""] + table(
+        ["Corner", "Taken out", "Ripple Iap1 (dB)", "Ripple Iap2 (dB)", "Split (deg)", "f0 shift (%)"], term_rows()))
+    replace_block(datasheet, "thd table", [records, ""] + table(
+        ["Corner", "Iap1 transistors", "Iap1 model", "Iap2 transistors", "Iap2 model"], thd_rows()))
+    print("wrote the tables of doc/datasheet.md and README.md")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: datasheet_tables.py VALUES_CSV RUN_NAME")
+    main(sys.argv[1], sys.argv[2])

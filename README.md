@@ -22,62 +22,27 @@ A 4-bit MIM bank in C1 and C2 trims f0, and a wake-up sequencer on sky130_fd_sc_
 
 ## Results
 
-The core (amplifier and network) is drawn in Magic and every whole-circuit bench simulates it as extracted; the followers, the bias block and the sequencer are simulated from their schematics with estimated junctions and wire loads.
-The figures at the three corners come from the `signoff run signoff/impart_shift.toml` of `bash .ci/run` on a clean clone of commit 13afaf8 (extracted core), collected by `scripts/corner_table.py` into `doc/results_corners.md`. Later runs of `.ci/run` on clean clones of the commits that followed, which changed documents, records, comments and the schematic-only junction estimate of M1, gave an identical values file. Its verdict is SIGNOFF OPEN: every binding row that has a bench is met at the three corners, and the model and sequencer rows, which have no bench yet, stand in `signoff/pending`.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), holds every row of the specification at every corner with its limit and source, the trim table, the model and its records, mismatch and yield, power, distortion, the limits of use and the plots.
+The table below is the same sign-off run without the sources.
+The core (amplifier and network) is drawn in Magic, and every whole-circuit bench simulates it as extracted; the followers, the bias block and the sequencer are simulated from their schematics with estimated junctions and wire loads.
+The model's rows come from its block benches on the same netlists, the sequencer's from its RTL and gate netlist in Icarus, and the slack and routing rows from the OpenROAD flow.
+A dash marks a row that the specification gives at typical only, or that its bench prints once for all corners.
 
-The mismatch entry is the mean less and plus 3 sigma of 30 fixed-seed samples at tt, and a dash marks a row that the specification sets at typical only or that has no bench yet.
+<!-- BEGIN corner table -->
+<!-- END corner table -->
 
-| Row | Unit | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| f0_trim | % | at least -5, at most 5 | 0.4626 | 1.144 | -0.9487 |
-| trim_code |  | at least 0, at most 15 (stretch) | 6 | 2 | 12 |
-| trim_span |  | at least 1.5 | 1.963 | 1.981 | 1.941 |
-| ripple_ap1 | dB | at least -0.5, at most 0.5 | 0.009144 | -0.1087 | 0.0906 |
-| ripple_ap2 | dB | at least -0.5, at most 0.5 | -0.02714 | 0.06782 | -0.1515 |
-| split | deg | at least -3, at most 3 | 0.4664 | 0.9455 | -0.5742 |
-| mismatch | dB | at least -0.3, at most 0.3 | -0.06945 to 0.07097 | - | - |
-| active_power | mW | at most 2.2 | 1.61 | - | - |
-| pd_current | uA | at least 0, at most 1 | 0.001721 | - | - |
-| wake | us | at least 0, at most 3 | 2.386 | 2.386 | 2.386 |
-| ready_after_settle | us | at least 0 | 0.2107 | 0.2119 | 0.2106 |
-| function_tt | deg | at least -95, at most -85 | -92.09 | - | - |
-| function_split | deg | at least -3, at most 3 | -0.4882 | -0.2655 | -0.7598 |
-| function_gain | dB | at least -1, at most 1 | -0.8035 | -0.8425 | -0.8051 |
-| thd_ap1 | dB | at most -40 (stretch) | -40.93 | -38.96 | -42.55 |
-| thd_ap2 | dB | at most -40 (stretch) | -33.84 | -29.88 | -37.51 |
-| noise_ap1 | pA/rtHz | at most 8 (stretch) | 14.06 | 12.94 | 15.08 |
-| noise_ap2 | pA/rtHz | at most 8 (stretch) | 14.06 | 13.43 | 14.19 |
-| stability_cf1 | deg | at least 45 | 52.76 | 58.81 | 59.21 |
-| stability_cf2 | deg | at least 45 | 78.27 | 84.55 | 74.68 |
-| startup | us | at least 0, at most 5 | 1.63 | 2.855 | 1.63 |
-| model_f0 | % | at least -2, at most 2 | - | - | - |
-| model_yield | % | at least 99.73 (stretch) | - | - | - |
-| seq_bench |  | at most 0 | - | - | - |
-| seq_reset |  | at most 0 | - | - | - |
-| seq_setup | ns | at least 0 | - | - | - |
-| seq_hold | ns | at least 0 | - | - | - |
-| seq_route |  | at most 0 | - | - | - |
-
-The drawn cells pass their own configurations: `signoff run signoff/amp.toml` and `signoff run signoff/network.toml` (DRC clean in KLayout's deck and Magic's full rules, LVS matched, and each block's row on the extracted netlist at the three corners).
+The drawn cells pass their own configurations, `signoff run signoff/amp.toml` and `signoff run signoff/network.toml` (DRC clean in KLayout's deck and Magic's full rules, LVS matched, and each block's row on the extracted netlist at the three corners).
 
 | Configuration | Row | Worst | Greatest | Limit | DRC, LVS | Area |
 |---|---|---|---|---|---|---|
 | signoff/amp.toml | amp.pole2_mhz (MHz) | 54.06 at tt | 55.56 | at least 50 | clean, matched | 31.1 x 10.5 um |
 | signoff/network.toml | network.span_ratio | 1.970 at ff_hot | 2.001 | at least 1.5 | clean, matched | 480 x 113 um |
 
-Both lines are from the same CI run. The amplifier's planted layout fault (the isolated p-well's tap left without its contacts) is caught by LVS in that run, and the impart_shift run catches the two planted circuit faults (the reference pin left off the nbias diode fails startup, hold tied high fails wake).
-
+The planted faults are caught in the same run: the amplifier's isolated p-well tap without contacts (LVS), the reference pin left off the nbias diode (startup), hold tied high (wake), the wire estimate on X typed 4p for 40f (model_f0) and hold released one cycle late by the sequencer (seq_bench).
 The crossings of the specification's ranges are recorded in `doc/crossings.md` (`make crossings`, outside CI), and the design-review cases with their runs in `doc/design_review.rst`.
-The rows that no bench measures yet, and every stretch figure missed, stand in `signoff/pending`.
+Every stretch figure missed stands in `signoff/pending`.
 
 ![Drawn core: network (left) and amplifier (right)](doc/core_layout.png)
-
-![Amplifier: M1 halves on either side of M2's isolated p-well](doc/amp_layout.png)
-
-deg | 72.86 | 89.2 | 68.68 |
-| startup | us | 1.635 | 1.715 | 1.63 |
-
-The power, pd and match benches also ran once at the other corners with `signoff sim`, where no row judges them: 1.20 mW and 2.04 mW active, 0.0005 uA and 0.15 uA in power-down, and 0.030 dB and -0.009 dB of nominal mismatch (no random draw), at ss_cold and ff_hot.
 
 ## Pins
 
@@ -110,17 +75,20 @@ While hold is high, switches also bypass the resistors of the followers' bias-li
 | circuit/ | one block a file: amp, network, follower, bias, and the levels above, shifter and impart_shift; sequencer.spice is generated |
 | layout/ | Magic scripts of the drawn core (amp.tcl, network.tcl), which read their sizes from the schematics and write build/gds/ |
 | rtl/sequencer.sv | wake-up sequencer |
-| scripts/ | sequencer synthesis (Yosys) and its SPICE writer, the results tables, the layout pictures |
-| bench/ | ngspice decks for every row (ac, match, tran, power, pd, wake, noise, stab, startup), post scripts, block benches in bench/blocks |
+| flow/sequencer/ | configuration and constraints of the sequencer's OpenROAD flow |
+| model/ | the section model (section.py), its block benches (blocks.py), the model bench, the yield estimate, distortion and the records |
+| scripts/ | sequencer synthesis (Yosys) and its SPICE writer, the datasheet's tables and plots, the layout pictures |
+| bench/ | ngspice decks for every row (ac, match, tran, power, pd, wake, noise, stab, startup), post scripts, block benches in bench/blocks, the model's block circuits in bench/model, the sequencer's testbenches and flow script in bench/logic |
 | meas/ | phase, magnitude, THD and settling of sampled waveforms |
-| tests/ | pytest on the measurement code and the sequencer's Icarus test; planted faults in tests/faults |
+| tests/ | pytest on the measurement code, the model and the sequencer; planted faults in tests/faults |
 | signoff/ | the sign-off configurations (impart_shift, amp, network), the locked limits and the pending list |
-| records/ | configurations for runs outside CI: the crossings and the design-review operating points |
-| doc/ | design review, design failures, results, crossings, layout pictures |
+| records/ | configurations for runs outside CI (crossings, design-review operating points) and the model's records in records/model |
+| doc/ | datasheet, design review, design failures, crossings, plots and layout pictures |
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this kind of machine, besides ngspice, Magic, Netgen, KLayout, Yosys, Icarus Verilog and sky130A under `$PDK_ROOT`.
+The project needs `signoff`, the sign-off command installed on this kind of machine, besides ngspice, Magic, Netgen, KLayout, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and sky130A under `$PDK_ROOT`.
+The Python code needs numpy and scipy, and the plots matplotlib.
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that every failing item is on `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
@@ -128,4 +96,9 @@ Two commands do all the set-up on a fresh machine:
 - `make table` installs the Python packages, builds the sequencer netlist and the core, runs the whole circuit at typical and writes `doc/results_tt.md`, which is not kept in the repository (`make table CORNER=ss_cold` for another corner).
 - `bash .ci/run` installs what is missing, builds everything (the sequencer netlist and the core's GDS) and runs the tests with `make check`: pytest, then `signoff run` on signoff/amp.toml, signoff/network.toml and signoff/impart_shift.toml, then it prints `signoff/pending`.
 
-Outside CI, `make crossings` runs the ac bench and each block's bench at the six crossings of `records/crossings.toml`, `make dr_runs` prints the design-review operating points (I(R2) over corners and supply, the power-down branches above 10 nA), and `make pictures` redraws the layout pictures.
+Outside CI:
+
+- `make model_records` runs the model bench and the tran bench at the three corners and writes records/model (f0 against every trim code, the model's parameters and yield, ripple and split against the source resistance, THD against input amplitude).
+- `make plots` runs the ac bench at the three corners and the wake bench at tt, then draws the datasheet's plots from those runs and from records/model (`python3 -m pip install matplotlib` first).
+- `make crossings` runs the ac bench and each block's bench at the six crossings of `records/crossings.toml`, `make dr_runs` prints the design-review operating points (I(R2) and the followers' headroom over corners and supply, the power-down branches above 10 nA), and `make pictures` redraws the layout pictures.
+- `python3 scripts/datasheet_tables.py VALUES_CSV RUN_NAME` fills the generated tables of the datasheet and of this page from the spec/values.csv of a sign-off run and from records/model.

@@ -72,3 +72,11 @@ Iap2's THD was -31.5 dB at tt and -27.9 dB at ss_cold in the first cut. X swings
 1. The source feed, which raised M1's current at ss_cold from 216 to 259 uA: -33.0 dB at tt and -29.3 dB at ss_cold.
 2. The network scaled by 1.18 (R1 lower, so a smaller swing at X): -33.8 dB at tt and -29.9 dB at ss_cold in the CI run of the extracted core.
 More overdrive for M1 and M2 does not fit under g2 at 1.62 V, and a further cut of the swing at X needs a lower R1 with a larger C1 at the cost of MIM area and of the Rp/R1 ripple term. The row stays a listed miss.
+
+## Model: the amplifier bench's X drive carried a bias finger's noise
+
+The first model noise run gave 210 pA/rtHz of short-circuit noise current at Vo, against about 11 pA/rtHz that M1's and M2's channel noise predict. X was driven from a voltage copy of the follower-level finger, so that finger's flicker noise reached M1's gate and M1 amplified it. A 1 F capacitor now holds the finger's node quiet at AC (bench/model/amp.cir), which leaves 65 pA/rtHz from M1's and M2's own channel and flicker noise. In the section that current reaches the outputs only through Ro over R2 and C2, about 2 %.
+
+## Model: THD from the amplifier alone reads low
+
+The model's harmonics from the amplifier's large-signal characteristic through the linear section lie 1.6 to 6.8 dB below the transistors' THD at 10 uA, the largest gap at ss_cold. The followers' and the bias lines' nonlinearity is not in the model, so its THD against amplitude is anchored to the transistors at 10 uA with one offset for each output and corner (records/model/thd_anchor.csv).
