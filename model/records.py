@@ -24,6 +24,8 @@ AMPLITUDES_UA = (1, 2, 3, 5, 7, 10, 14, 20)
 TRAN_CODE = 7      # the transient bench's nominal code
 TRAN_F = 1.32e6
 OUTPUT = ROOT / "records/model"
+RUN_INPUTS = ["circuit", "layout", "bench", "model", "rtl", "scripts/synth_sequencer.ys", "scripts/sequencer_spice.py",
+              "signoff/impart_shift.toml"]  # what the runs read
 
 
 def fail(message):
@@ -195,11 +197,11 @@ def commit():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                               check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", *RUN_INPUTS],
+                               cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown"
-    return head + (" with uncommitted changes" if dirty else "")
+    return head + (" with uncommitted changes to what the runs read" if dirty else "")
 
 
 def main():

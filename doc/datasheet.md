@@ -59,6 +59,12 @@ Both plots are from `signoff sim signoff/impart_shift.toml ac --corner C` at the
 Both outputs sit 0.65 to 0.92 dB below the input over the sweep, the loss that function_gain reports.
 Above 2.64 MHz the split error grows to about 3.6 degrees at 10 MHz at ff_hot, outside the specified band.
 
+## Crossings
+
+Beyond the three corners, the ac and stability benches and each block's bench ran once at six crossings of the specification's ranges (slow devices at 85 C with high and with low R and C, slow devices at -40 C with low R and C, fast devices at -40 C with low and with high R and C, and fast devices at 85 C with 1.62 V), all with the extracted core.
+Every ac and stability row holds there: f0 within 1.85 % at codes 1 to 14, ripple within 0.20 dB, split within 1.14 deg, and phase margins of at least 50.6 deg on cf1 and 74.8 deg on cf2.
+The figures are in doc/crossings.md (`make crossings`).
+
 ## Trim
 
 The trim code adds binary-weighted units to C1 and C2 together, from 0 (highest f0) to 15.
