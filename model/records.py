@@ -122,18 +122,25 @@ TERMS = {
 }
 
 
-def error_terms(runs):
-    rows = []
+def response_figures(section, nominal):
+    """Ripple of both outputs, split and the shift of f0, as table cells."""
+    ripple1, ripple2 = ripple_db(section)
+    return [f"{ripple1:.4f}", f"{ripple2:.4f}", f"{split_deg(section):.4f}", f"{100 * (f0(section) / nominal - 1):.3f}"]
+
+
+def chosen_sections(runs):
+    """Each corner's section at the code that the whole circuit chose, with its f0."""
     for corner in CORNERS:
         record = load(runs, corner)
-        code = record["trim_code"]
-        section = section_of(record, code)
-        nominal = f0(section)
+        section = section_of(record, record["trim_code"])
+        yield corner, record["trim_code"], section, f0(section)
+
+
+def error_terms(runs):
+    rows = []
+    for corner, code, section, nominal in chosen_sections(runs):
         for name, without in [("none (full model)", lambda s: s), *TERMS.items()]:
-            changed = without(section)
-            ripple1, ripple2 = ripple_db(changed)
-            rows.append([corner, code, name, f"{ripple1:.4f}", f"{ripple2:.4f}", f"{split_deg(changed):.4f}",
-                         f"{100 * (f0(changed) / nominal - 1):.3f}"])
+            rows.append([corner, code, name, *response_figures(without(section), nominal)])
     write("error_terms.csv", ["corner", "code", "taken_out", "ripple_ap1_db", "ripple_ap2_db", "split_dev_deg",
                               "f0_shift_pct"], rows)
 
@@ -141,16 +148,10 @@ def error_terms(runs):
 # SOURCE IMPEDANCE
 def source_impedance(runs):
     rows = []
-    for corner in CORNERS:
-        record = load(runs, corner)
-        code = record["trim_code"]
-        section = section_of(record, code)
-        nominal = f0(section)
+    for corner, code, section, nominal in chosen_sections(runs):
         for kohm in SOURCES_KOHM:
             loaded = replace(section, source=Source(r=kohm * 1e3, c=0.5e-12))
-            ripple1, ripple2 = ripple_db(loaded)
-            rows.append([corner, code, kohm, f"{ripple1:.4f}", f"{ripple2:.4f}", f"{split_deg(loaded):.4f}",
-                         f"{100 * (f0(loaded) / nominal - 1):.3f}", f"{mismatch_db(loaded):.4f}"])
+            rows.append([corner, code, kohm, *response_figures(loaded, nominal), f"{mismatch_db(loaded):.4f}"])
     write("source_impedance.csv", ["corner", "code", "rsource_kohm", "ripple_ap1_db", "ripple_ap2_db",
                                    "split_dev_deg", "f0_shift_pct", "mismatch_db"], rows)
 
@@ -218,10 +219,15 @@ def main():
     for name in options.records:
         jobs[name](options.runs)
     (OUTPUT / "runs.txt").write_text(
-        "The files here are written by model/records.py (make model_records) from the runs of\n"
-        f"`signoff sim signoff/impart_shift.toml model --corner C` and, for the THD anchor, of the tran\n"
-        f"bench, at {', '.join(CORNERS)}, in {options.runs.relative_to(ROOT) if options.runs.is_relative_to(ROOT) else options.runs}.\n"
-        f"Last written from commit {commit()}: {', '.join(options.records)}.\n")
+        "The files here are written by model/records.py from the runs of `make model_records`:\n"
+        "`signoff sim signoff/impart_shift.toml model --corner C` and, for the THD anchor, the tran bench,\n"
+        f"at {', '.join(CORNERS)}, in {shown(options.runs)}.\n"
+        f"Written at commit {commit()}: {', '.join(options.records)}.\n")
+
+
+def shown(path):
+    path = path.resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
 if __name__ == "__main__":
