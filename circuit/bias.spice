@@ -4,6 +4,7 @@
 .subckt bias ibias en pd g2 xq nbias pbias feed vdd vss
 
 * ENABLE BUFFERS
+* Minimum-size inverters: they drive only the clamp gates.
 XIA1 pdi en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIA2 pdi en vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIB1 eni pdi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -60,13 +61,14 @@ XMPC6 feed pbias fs vdd sky130_fd_pr__pfet_01v8 W=30 L=0.5 nf=15 ad=8.7 as=8.7 p
 
 * XQ REPLICA
 XMP4 xqs pw vdd vdd sky130_fd_pr__pfet_01v8 W=180 L=0.5 nf=90 ad=52.2 as=52.2 pd=412.2 ps=412.2  $ 22.5 uA
-XMPC4 xq pbias xqs vdd sky130_fd_pr__pfet_01v8 W=180 L=0.5 nf=90 ad=52.2 as=52.2 pd=412.2 ps=412.2
+XMPC4 xq pbias xqs vdd sky130_fd_pr__pfet_01v8 W=180 L=0.5 nf=90 ad=52.2 as=52.2 pd=412.2 ps=412.2  $ cascode from pbias, as XMPC0
 XMA3 xq xq vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ M1 finger
 XCQ1 vss xq vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58        $ 2.9 pF with XCQ2
 XCQ2 vss xq vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 CWQ xq vss 40f                                                                                   $ wire
 
 * POWER-DOWN CLAMPS
+* Minimum size: each only pulls an idle line to its rail.
 XKN0 nbias pdi vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ also sinks a live reference
 XKN1 nw pdi vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKP0 pbias eni vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -60,10 +60,13 @@ Xmdump d hold dump dump sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 p
 Xmdiode dump dump vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; copy of the output load
 
 * HOLD INVERTER
+* Minimum size: it drives only the gates of the output, dump and dummy switches, and hold changes
+* only at wake and at power-down.
 Xminvp holdb hold vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xminvn holdb hold vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * POWER-DOWN CLAMP
+* Minimum size: it only has to hold the input node low against leakage while the sources are off.
 Xmclamp in pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOADS

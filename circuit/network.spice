@@ -47,6 +47,7 @@ XC1f10 c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
 XC1fr c1top cf1 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=6.9
 
 * C1 TRIM BANK
+* 1, 2, 4 and 8 units of the fixed part's 17.19 um cap, binary-weighted so that each code adds one unit
 XC1b0u0 c1top c1bit0 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
 XC1b1u0 c1top c1bit1 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
 XC1b1u1 c1top c1bit1 sky130_fd_pr__cap_mim_m3_1 w=17.19 l=17.19
@@ -94,6 +95,7 @@ XC2f12 vo cf2 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
 XC2fr vo cf2 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=11.75
 
 * C2 TRIM BANK
+* 1, 2, 4 and 8 units of 17.03 um, the C2 step in the same ratio as the fixed parts
 XC2b0u0 vo c2bit0 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
 XC2b1u0 vo c2bit1 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
 XC2b1u1 vo c2bit1 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
@@ -111,6 +113,7 @@ XC2b3u6 vo c2bit3 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
 XC2b3u7 vo c2bit3 sky130_fd_pr__cap_mim_m3_1 w=17.03 l=17.03
 
 * C2 TRIM SWITCHES
+* the C1 switches' sizes, since each C2 unit is within 2 % of a C1 unit
 XS2b0 c2bit0 t0 cf2 cf2 sky130_fd_pr__nfet_01v8 l=0.15 nf=4 w=28
 + ad=4.06 as=6.09 pd=29.16 ps=43.74
 XS2b1 c2bit1 t1 cf2 cf2 sky130_fd_pr__nfet_01v8 l=0.15 nf=8 w=56

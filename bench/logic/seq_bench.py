@@ -3,33 +3,39 @@ import sys
 
 sys.dont_write_bytecode = True  # no __pycache__ beside the sources
 
-import seq_reset  # noqa: E402
 import seq_sim  # noqa: E402
 
-SUMMARY = re.compile(r"^tb_sequencer: (\d+) sequences, (\d+) checks, (\d+) failures$", re.M)
+# testbench, its summary line, what it counts, and the lines of its output worth printing
+BENCHES = {
+    "tb_sequencer": (re.compile(r"^tb_sequencer: (\d+) sequences, (\d+) checks, (\d+) failures$", re.M),
+                     "failures", ("MISMATCH", "COVERAGE")),
+    "tb_reset": (re.compile(r"^tb_reset: (\d+) cases, (\d+) checks, (\d+) unknown outputs$", re.M),
+                 "unknown outputs", ("UNKNOWN",)),
+}
 
 
-def failures(work, netlist):
+def count(work, netlist, testbench):
+    """The testbench's count summed over the RTL and the gate netlist."""
+    summary, noun, shown = BENCHES[testbench]
     total = 0
     for view, sources, defines in seq_sim.views(netlist):
-        (sequences, checks, failed), output = seq_sim.simulate(work, "tb_sequencer", view, sources, defines,
-                                                               SUMMARY)
+        (runs, checks, found), output = seq_sim.simulate(work, testbench, view, sources, defines, summary)
         if checks == 0:
-            raise seq_sim.BenchError(f"tb_sequencer made no checks on the {view}")
-        print(f"tb_sequencer on the {view}: {sequences} sequences, {checks} checks, {failed} failures")
-        seq_sim.show(output, ("MISMATCH", "COVERAGE"))
-        total += failed
+            raise seq_sim.BenchError(f"{testbench} made no checks on the {view}")
+        print(f"{testbench} on the {view}: {runs} runs, {checks} checks, {found} {noun}")
+        seq_sim.show(output, shown)
+        total += found
     return total
 
 
-# Both figures must be seq.<name>, so this one bench also runs the reset test on the same netlist.
+# Both figures must be seq.<name>, so this one bench runs the random bench and the reset test on the same netlist.
 def main():
     try:
         seq_sim.check_setup()
         work = seq_sim.work_folder("seq")
         netlist = seq_sim.synthesize(work)
-        failed = failures(work, netlist)
-        unknown = seq_reset.unknown_outputs(work, netlist)
+        failed = count(work, netlist, "tb_sequencer")
+        unknown = count(work, netlist, "tb_reset")
     except seq_sim.BenchError as error:
         print(f"seq_bench: {error}", file=sys.stderr)
         return 1

@@ -13,6 +13,9 @@ XMg1# gmid# gmid# 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd
 Cg2# g2# 0 1n
 
 * X DRIVE AT THE FOLLOWER LEVEL
+* The ports are driven by ideal sources on purpose: the model needs the block's short-circuit
+* admittances, and it stamps the source impedance and the next stages itself (model/section.py).
+* The model bench's whole-circuit run keeps the fixture's source and loads.
 Exdc# xdc# 0 cf# 0 1
 Vx# x# xdc# dc 0 ac 0
 

@@ -5,6 +5,9 @@ Ccf# cf# 0 1
 Elvl# lvl# 0 cf# 0 1
 
 * PORTS, EACH HELD AT THE FOLLOWER LEVEL AND DRIVEN IN TURN
+* The ports are driven by ideal sources on purpose: the model needs the block's short-circuit
+* admittances, and it stamps the source impedance and the next stages itself (model/section.py).
+* The model bench's whole-circuit run keeps the fixture's source and loads.
 Vx# x# lvl# dc 0 ac 0
 Vvo# vo# lvl# dc 0 ac 0
 Vcf1# cf1# lvl# dc 0 ac 0

@@ -15,7 +15,7 @@ Every transistor figure below comes from the whole circuit with that extracted c
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | one supply for the analog blocks and the sequencer |
 | iin | current in | near one M1 gate-source voltage | excitation current, from 200 kOhm in parallel with 0.5 pF returning to vss |
-| iap1, iap2 | current out | into a diode-connected NMOS mirror input | 80 to 106 uA of bias over the corners plus the all-pass signal, sourced by the macro |
+| iap1, iap2 | current out | into a diode-connected NMOS mirror input | 79.6 to 106.3 uA of bias over the corners (`make dr_runs`) plus the all-pass signal, sourced by the macro |
 | ibias | current in | about 0.86 V | 10 uA reference, sunk by the macro, valid no later than 200 ns after the wake rise |
 | t0 to t3 | digital in | static, vdd levels | binary trim code of the C1 and C2 banks (t3 is the MSB); a higher code lowers f0 |
 | clk | digital in | 20 MHz | sequencer clock; it may stop in power-down |
@@ -31,7 +31,7 @@ While hold is high each follower's output goes to an internal dump load, and swi
 wake low or rst_n low clears the sequencer at once, without a clock edge, and the macro returns to power-down.
 
 The outputs are valid only once ready is high.
-At hold release each output steps from its dump load to its pin, with a transient before ready rises (iap1 peaks at 202 uA at tt against a settled peak of 105 uA).
+At hold release each output steps from its dump load to its pin, with a transient before ready rises (iap1 peaks at 202 uA at tt against a settled peak of 105 uA, in the wake run of the plot below).
 Both outputs are within 0.5 dB and 3 degrees of settled 2.39 us after the wake rise at every corner, 0.21 us before ready.
 
 ![Wake-up at tt: input, both outputs and ready](wake.png)
@@ -221,13 +221,14 @@ It then draws 2,000 sections from independent normal spreads (seed 2024) and eva
 The model's sigma is about 1.3 times the transistors'.
 The block copies joined index by index give the same sigma as the independent draws, so the difference does not come from drawing the parameters independently. It lies in the block benches themselves, where each copy is biased from replica devices of its own, and we have not traced it further.
 The model's mean is its nominal mismatch of 0.04 dB at tt, where the 30 transistor samples average 0.001 dB.
-The model's yield of the mismatch row is 100 % of 2,000 draws (model_yield, a stretch row, at least 99.73 %).
+The model's yield of the mismatch row is 100 % of 2,000 draws (model_yield, a stretch row, at least 99.73 %), from the model bench at tt in the sign-off run of the performance table; the figures of this section's table are from records/model/yield.csv.
+The model bench runs the yield at tt only, where the specification gives the mismatch row, and skips it at ss_cold and ff_hot.
 
 ## Power
 
-Active power at tt is 1.61 mW with a 10 uA peak input (limit 2.2 mW), 1.20 mW at ss_cold and 2.04 mW at ff_hot.
-In power-down the supply current is 0.0017 uA at tt and 27 C (limit 1 uA), 0.0005 uA at ss_cold and 0.15 uA at ff_hot.
-The tt figures are from the sign-off run of the table above, and the others from one `signoff sim` of the power and pd benches at ss_cold and ff_hot on the same circuit, where no row judges them.
+Active power at tt is 1.61 mW with a 10 uA peak input (limit 2.2 mW), 1.28 mW at ss_cold and 1.91 mW at ff_hot.
+In power-down the supply current is 0.0017 uA at tt and 27 C (limit 1 uA), 0.0006 uA at ss_cold and 0.15 uA at ff_hot.
+The tt figures are from the sign-off run of the table above. The others are from `signoff sim signoff/impart_shift.toml power` and `pd` at ss_cold and ff_hot on the circuit of the final commit, where no row judges them.
 
 ## Distortion
 

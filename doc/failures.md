@@ -80,3 +80,15 @@ The first model noise run gave 210 pA/rtHz of short-circuit noise current at Vo,
 ## Model: THD from the amplifier alone reads low
 
 The model's harmonics from the amplifier's large-signal characteristic through the linear section lie 1.6 to 6.8 dB below the transistors' THD at 10 uA, the largest gap at ss_cold. The followers' and the bias lines' nonlinearity is not in the model, so its THD against amplitude is anchored to the transistors at 10 uA with one offset for each output and corner (records/model/thd_anchor.csv).
+
+## Model: the pole at Vo read 4.5 GHz
+
+The first model bench printed the amplifier's unloaded pole, Ro against its own 200 fF, as the pole at Vo. In the section Vo carries C2 to a virtual ground, so the pole that matters is Ro against C2 and the node's capacitance, 57 to 87 MHz at the chosen codes, near the 54 MHz that amp_pole measures at code 15. The bench now prints vo_pole_mhz from that sum.
+
+## Model: ngspice's ac lin 2 gives one point
+
+The block benches first read 100 kHz and 1.32 MHz from one `ac lin 2` run, which returns only the first point, so every 1.32 MHz read failed. They now run `ac lin 3` and read points 0 and 2.
+
+## Records: signoff sim exits non-zero on a missed stretch row
+
+`make model_records` first stopped after the tran bench at ss_cold, because `signoff sim` exits non-zero when any row misses, stretch rows included. The make rule now prints the exit status and goes on, and model/records.py fails on any figure or file that a run did not leave.
