@@ -42,8 +42,8 @@ CWB pbias vss 40f                                                               
 * No cascode fits: the stack needs about 1.56 V at ss_cold, so XMP3 keeps only 57 mV there and
 * carries about 14 uA. Vo then sits within about 10 mV of cf1.
 XMP3 g2 pw vdd vdd sky130_fd_pr__pfet_01v8 W=140 L=0.5 nf=70 ad=40.6 as=40.6 pd=320.6 ps=320.6      $ 17.5 uA, near M1's finger current in the core
-XMA1 g2 g2 r r sky130_fd_pr__nfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ M2 finger in its own p-well, body on its source as in the array
-XMA2 r r vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ follower input level, one of Ma's fingers
+XMA1 g2 g2 r r sky130_fd_pr__nfet_01v8 W=4 L=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ M2 finger in its own p-well, body on its source as in the array
+XMA2 r r vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ follower input level, one of Ma's fingers
 * Six 1.57 pF MOS caps (9.4 pF) hold M2's gate as AC ground and still settle within 0.8 us of en.
 XCG1 vss g2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCG2 vss g2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -62,7 +62,7 @@ XMPC6 feed pbias fs vdd sky130_fd_pr__pfet_01v8 W=30 L=0.5 nf=15 ad=8.7 as=8.7 p
 * XQ REPLICA
 XMP4 xqs pw vdd vdd sky130_fd_pr__pfet_01v8 W=180 L=0.5 nf=90 ad=52.2 as=52.2 pd=412.2 ps=412.2  $ 22.5 uA
 XMPC4 xq pbias xqs vdd sky130_fd_pr__pfet_01v8 W=180 L=0.5 nf=90 ad=52.2 as=52.2 pd=412.2 ps=412.2  $ cascode from pbias, as XMPC0
-XMA3 xq xq vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ M1 finger
+XMA3 xq xq vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ M1 finger
 XCQ1 vss xq vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58        $ 2.9 pF with XCQ2
 XCQ2 vss xq vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 CWQ xq vss 40f                                                                                   $ wire

@@ -6,7 +6,7 @@
 .subckt follower_core in out hold pd nbias pbias vdd vss drive gate
 
 * REGULATING AMPLIFIER
-Xma drive in vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; two amplifier unit fingers at M1's density set the input level
+Xma drive in vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.6 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; two amplifier unit fingers at M1's density set the input level
 Xmload drive pload vdd vdd sky130_fd_pr__pfet_01v8 W=192 L=0.5 nf=8 ad=27.84 as=34.8 pd=194.32 ps=242.9 ; 4 x the local diode, 40 uA, so Ma matches M1's current density
 
 * The load has only about 0.12 V below vdd at ss, 1.62 V, -40 C (the cascode gate sits near

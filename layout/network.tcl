@@ -577,7 +577,9 @@ if {[catch {
     set sh_pad [res_pad $sh_model $sh_l]
     set sh_pitch [res_pitch $sh_model]
     set sh_reach [expr {[lindex $sh_pad 1] + 0.06}]
-    set sh_y [expr {$floor - 1.2 + 1.6 + $sh_reach}]
+    set sh_mid [expr {([lindex $sh_pad 0] + [lindex $sh_pad 1]) / 2.0}]
+    # A short shunt is lifted so that its top end, where x rises, clears the cf1 and cf2 lines.
+    set sh_y [expr {max($floor - 1.2 + 1.6 + $sh_reach, $y_cf2 + 2.0 - $sh_mid)}]
     set sh_x0 [expr {[dict get $array(1) bus_cf] + 4.2}]
     for {set k 0} {$k <= 5} {incr k} {
         set shx($k) [expr {$sh_x0 + $k * $sh_pitch}]
@@ -586,7 +588,6 @@ if {[catch {
     set sh_ring [res_ring $shx(0) $shx(5) $sh_y 0.175 $sh_reach]
     tie_dummy $shx(0) $sh_y $sh_pad [expr {[lindex $sh_ring 0] + 0.3}]
     tie_dummy $shx(5) $sh_y $sh_pad [expr {[lindex $sh_ring 2] - 0.3}]
-    set sh_mid [expr {([lindex $sh_pad 0] + [lindex $sh_pad 1]) / 2.0}]
     foreach {a b sign} {3 4 -1  2 3 1  1 2 -1} {
         rect m1 $shx($a) [expr {$sh_y + $sign * ($sh_mid - 0.5)}] $shx($b) [expr {$sh_y + $sign * ($sh_mid + 0.5)}]
     }

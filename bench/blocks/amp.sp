@@ -7,17 +7,17 @@ Vdd vdd 0 {vdd}
 Vsup vdd vdda 0
 
 * FOLLOWER INPUT LEVEL
-* One unit finger at 16.5 uA gives the follower level. Ma's two fingers carry 37 uA at tt, but
-* at Ma's higher drain voltage, so M1 lands near 16.5 uA a finger in the core.
-Icf vdd cf 16.5u
-XMcf cf cf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* One unit finger at 18 uA gives the follower level. Ma's two fingers carry about 40 uA at tt, but
+* at Ma's higher drain voltage, so M1 lands near 18 uA a finger in the core.
+Icf vdd cf 18u
+XMcf cf cf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Ecf cfbuf 0 cf 0 1
 
 * REPLICA LINE G2
 * An M2 finger in its own p-well on a finger at the follower level, both at M1's finger current.
-Ig2 vdd g2 16.5u
-XMg2 g2 g2 gmid gmid sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMg1 gmid gmid 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Ig2 vdd g2 18u
+XMg2 g2 g2 gmid gmid sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMg1 gmid gmid 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cg2 g2 0 1n
 
 * X AT THE FOLLOWER LEVEL

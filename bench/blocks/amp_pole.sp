@@ -8,8 +8,8 @@ Vsup vdd vdda 0
 * FOLLOWER INPUT LEVEL
 * One unit finger at M1's in-circuit finger current, as in the amplifier block bench.
 * C2 and R2 end on its buffered copy.
-Icf vdd cf 16.5u
-XMcf cf cf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Icf vdd cf 18u
+XMcf cf cf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Ecf cfbuf 0 cf 0 1
 
 * X AT THE FOLLOWER LEVEL
@@ -20,24 +20,24 @@ Vxs xdrv x 0
 
 * REPLICA LINE G2
 * An M2 finger in its own p-well on a finger at the follower level, both at M1's finger current.
-Ig2 vdd g2 16.5u
-XMg2 g2 g2 gmid gmid sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMg1 gmid gmid 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Ig2 vdd g2 18u
+XMg2 g2 g2 gmid gmid sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMg1 gmid gmid 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cg2 g2 0 1n
 
 * DEVICE AND LOAD
 Xdut x vo g2 vdda 0 amp
 * R2 and C2 at code 15 as kit devices, so that they follow the corner
-XR2u0 vo r2n1 0 sky130_fd_pr__res_high_po_1p41 l=7.16
-XR2u1 r2n1 r2n2 0 sky130_fd_pr__res_high_po_1p41 l=7.16
-XR2u2 r2n2 r2n3 0 sky130_fd_pr__res_high_po_1p41 l=7.16
-XR2u3 r2n3 r2n4 0 sky130_fd_pr__res_high_po_1p41 l=7.16
-XR2u4 r2n4 r2n 0 sky130_fd_pr__res_high_po_1p41 l=7.16
+XR2u0 vo r2n1 0 sky130_fd_pr__res_high_po_1p41 l=6.35
+XR2u1 r2n1 r2n2 0 sky130_fd_pr__res_high_po_1p41 l=6.35
+XR2u2 r2n2 r2n3 0 sky130_fd_pr__res_high_po_1p41 l=6.35
+XR2u3 r2n3 r2n4 0 sky130_fd_pr__res_high_po_1p41 l=6.35
+XR2u4 r2n4 r2n 0 sky130_fd_pr__res_high_po_1p41 l=6.35
 Vr2 r2n cfbuf 0
-XC2q0 vo cfbuf sky130_fd_pr__cap_mim_m3_1 w=45.8 l=45.8
-XC2q1 vo cfbuf sky130_fd_pr__cap_mim_m3_1 w=45.8 l=45.8
-XC2q2 vo cfbuf sky130_fd_pr__cap_mim_m3_1 w=45.8 l=45.8
-XC2q3 vo cfbuf sky130_fd_pr__cap_mim_m3_1 w=45.8 l=45.8
+XC2q0 vo cfbuf sky130_fd_pr__cap_mim_m3_1 w=47.8 l=47.8
+XC2q1 vo cfbuf sky130_fd_pr__cap_mim_m3_1 w=47.8 l=47.8
+XC2q2 vo cfbuf sky130_fd_pr__cap_mim_m3_1 w=47.8 l=47.8
+XC2q3 vo cfbuf sky130_fd_pr__cap_mim_m3_1 w=47.8 l=47.8
 
 .control
 set num_threads=1

@@ -21,7 +21,7 @@ CG2 g2 0 10p
 CXQ xq 0 10p
 CPD pd 0 50f
 Vfeed feed fdl 0
-XFD fdl fdl 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFD fdl fdl 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
 set num_threads=1

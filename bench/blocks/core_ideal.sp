@@ -1,6 +1,6 @@
 core with ideal followers: amp and network, f0 over the trim codes, ripple and split
 
-.param code=7 icf=16.5u ixq=22.5u rsrc=200k
+.param code=7 icf=18u ixq=22.5u rsrc=200k
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 
@@ -17,7 +17,7 @@ Csrc x 0 0.5p
 * FOLLOWER INPUTS
 * One unit finger at the follower bias sets the level, and the 0 V sources sense Iap1 and Iap2.
 Icf vdd cf {icf}
-XMcf cf cf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcf cf cf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Ecf cfbuf 0 cf 0 1
 Vap1 cf1 cfbuf 0
 Vap2 cf2 cfbuf 0
@@ -25,13 +25,13 @@ Vap2 cf2 cfbuf 0
 * REPLICA LINE G2
 * An M2 finger in its own p-well on a finger at the follower level, both at M1's finger current.
 Ig2 vdd g2 {icf}
-XMg2 g2 g2 gmid gmid sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMg1 gmid gmid 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMg2 g2 g2 gmid gmid sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMg1 gmid gmid 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cg2 g2 0 1n
 
 * QUIET X LEVEL
 Ixq vdd xq {ixq}
-XMxq xq xq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMxq xq xq 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cxq xq 0 1n
 
 * TRIM CODE

@@ -9,7 +9,7 @@ Vdd vdd 0 {vdd}
 
 * FOLLOWER LEVEL
 Icf vdd cf 25u
-XMcf cf cf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcf cf cf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Ecf lvl 0 cf 0 1
 
 * PORTS

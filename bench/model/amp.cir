@@ -1,15 +1,15 @@
 * FOLLOWER LEVEL
 * One unit finger at M1's in-circuit finger current, as in the amplifier block bench. The 1 F
 * capacitor keeps its noise off X, which it drives.
-Icf# vdd cf# 16.5u
-XMcf# cf# cf# 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Icf# vdd cf# 18u
+XMcf# cf# cf# 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Ccf# cf# 0 1
 Ecf# cfbuf# 0 cf# 0 1
 
 * REPLICA LINE G2
-Ig2# vdd g2# 16.5u
-XMg2# g2# g2# gmid# gmid# sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMg1# gmid# gmid# 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Ig2# vdd g2# 18u
+XMg2# g2# g2# gmid# gmid# sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMg1# gmid# gmid# 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cg2# g2# 0 1n
 
 * X DRIVE AT THE FOLLOWER LEVEL

@@ -1,9 +1,9 @@
 * FOLLOWER LEVEL AND REPLICA LINE G2, AS IN AMP.CIR
-Icf# vdd cf# 16.5u
-XMcf# cf# cf# 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Ig2# vdd g2# 16.5u
-XMg2# g2# g2# gmid# gmid# sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMg1# gmid# gmid# 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Icf# vdd cf# 18u
+XMcf# cf# cf# 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Ig2# vdd g2# 18u
+XMg2# g2# g2# gmid# gmid# sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMg1# gmid# gmid# 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * X AND VO FORCED ABOUT THEIR OPERATING POINTS
 * Forced by ideal sources on purpose: the sweep reads the amplifier's own large-signal current,
