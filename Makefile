@@ -75,6 +75,7 @@ RECORD_CORNERS := tt ss_cold ff_hot tt_low_supply tt_high_supply
 
 dr_runs: all
 	@for corner in $(RECORD_CORNERS); do signoff sim records/design_review.toml dr3_op --corner $$corner | grep -E "^dr3_op" || exit 1; done
+	@for corner in tt ss_cold ff_hot; do signoff sim records/design_review.toml thd_split --corner $$corner | grep -E "^thd_split" || exit 1; done
 	signoff sim records/design_review.toml dr2_pd --corner tt | grep -E "^dr2_pd"
 	cat build/signoff/design_review.sim.dr2_pd/spec/dr2_pd/tt/post.log
 

@@ -68,10 +68,26 @@ What is left is mostly the nbias line (filtered only from 510 kHz, because its b
 
 ## THD of Iap2 is above the stretch limit
 
-Iap2's THD was -31.5 dB at tt and -27.9 dB at ss_cold in the first cut. X swings about 75 mV peak at 10 uA, and M2 carries M1's current plus the load current of R2 and C2. That load current over gm2, which swings with M1's current, distorts Vo by a few percent, and C2 doubles the second harmonic in Iap2. Two attempts were recorded:
+Iap2's THD was -31.5 dB at tt and -27.9 dB at ss_cold in the first cut. M2 carries M1's current plus the load current of R2 and C2, and that load current over gm2, which swings with M1's current, distorts Vo. C2 doubles the second harmonic in Iap2, so Iap2's THD is about twice Iap1's. Two earlier attempts:
 1. The source feed, which raised M1's current at ss_cold from 216 to 259 uA: -33.0 dB at tt and -29.3 dB at ss_cold.
 2. The network scaled by 1.18 (R1 lower, so a smaller swing at X): -33.8 dB at tt and -29.9 dB at ss_cold in the CI run of the extracted core.
-More overdrive for M1 and M2 does not fit under g2 at 1.62 V, and a further cut of the swing at X needs a lower R1 with a larger C1 at the cost of MIM area and of the Rp/R1 ripple term. The row stays a listed miss.
+
+We then split the second harmonic between the blocks with `make dr_runs` (bench thd_split: the tran bench's stimulus with sense sources between the network and each follower). On the landed circuit it gave, against each signal's own fundamental:
+
+| Corner | X | Vo | follower 2 input | Iap2 | follower 1 input | Iap1 |
+|---|---|---|---|---|---|---|
+| tt | -75.3 dB | -38.3 dB | -35.0 dB | -35.0 dB | -41.4 dB | -41.4 dB |
+| ss_cold | -74.0 dB | -35.0 dB | -30.9 dB | -31.0 dB | -39.2 dB | -39.4 dB |
+| ff_hot | -75.5 dB | -40.9 dB | -38.7 dB | -38.7 dB | -43.1 dB | -43.1 dB |
+
+The current that arrives at each follower already carries the whole harmonic, and the followers add none within 0.1 dB. X is clean, so the harmonic is made at Vo: an experiment deck that drove the extracted amplifier and network alone from an ideal copy of X's waveform into ideal virtual grounds gave -35.05 dB on Vo and -30.99 dB on the C2 side at ss_cold, the whole circuit's figures. The trim switches, the bias lines and the X feed carry no share that these runs can resolve. Halving X's swing in that deck improved Vo by 7.5 dB, and driving the pair without its load left -60.9 dB, so the load current in M2 is the mechanism, with HD2(Vo) near iL / (2 beta I1).
+
+Three further attempts on the amplifier, each with the tran bench at the three corners (Iap2 THD at tt / ss_cold / ff_hot) and the power bench at tt:
+1. 28 unit fingers instead of 20 at L=0.25: -36.8 / -32.6 / -40.7 dB at 1.89 mW. 32 fingers gave -38.0 / -33.7 / -42.0 dB at 2.04 mW, too close to the power limit for what it buys.
+2. Longer fingers at the same current density. The kit's nfet_01v8 threshold falls with length near L=0.5, so a W=4 finger at 16.5 uA needs the same 0.738 V at L=0.5 as at L=0.25 (tt), at a gm/Id of 13.5 against 16.8 /V, and the followers keep their headroom. L=0.5 with 24 fingers gave -38.4 / -34.4 / -42.0 dB at 1.74 mW, L=0.6 with 28 fingers -40.5 / -36.4 / -44.3 dB at 1.88 mW. L=0.75 with 32 fingers reached -42.4 / -38.2 / -46.3 dB but drew 1.99 mW, and with 28 fingers amp.pole2_mhz fell to 47 MHz.
+3. L=0.6 with 28 fingers kept, because it meets the stretch row at tt and ff_hot within the power left. The longer fingers triple M1's gate area, and Cx moved Iap1 by -0.33 to -0.54 dB of ripple and Iap1 against Iap2 at f0 by -0.22 dB until the network was retuned: the matching shunt halved to 163 kOhm (the shunt is lifted in the layout so that its shorter column clears the cf lines), R2 and C2 reset for the new beta of 0.97, and the network scaled by a further 1.15 so that Cx takes a smaller share of function_gain (-0.935 dB at ss_cold against -0.987 dB unscaled).
+
+The row stays a listed miss at ss_cold, where M1 carries 424 uA against 502 uA at tt (`make dr_runs`) and runs at a higher gm/Id in the cold. Ma's pull-up leaves the followers' level, and so M1's current, about 18 % short there (33 uA against 40 uA before the change), and more current costs power at tt, where the limit applies.
 
 ## Model: the amplifier bench's X drive carried a bias finger's noise
 
