@@ -39,5 +39,14 @@ meas tran tready when v(ready)=0.9 rise=1
 meas tran supply find v(vdd) at=6u
 let active = -1e3*idd*supply
 echo "active_mw = $&active"
+
+* SUPPLY CURRENT AT F0
+let cosine = i(vdd)*cos(2*pi*1.32e6*time)
+let sine = i(vdd)*sin(2*pi*1.32e6*time)
+meas tran cosine_integral integ cosine from=4.2273u to=6.5u
+meas tran sine_integral integ sine from=4.2273u to=6.5u
+let window = 6.5u - 4.2273u
+let idd_f0 = 1e6*2/window*sqrt(cosine_integral^2 + sine_integral^2)
+echo "idd_f0_ua = $&idd_f0"
 .endc
 .end
