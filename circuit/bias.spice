@@ -39,10 +39,13 @@ XCP0 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 
 CWB pbias vss 40f                                                                                $ wire
 
 * G2 REPLICA
-* No cascode fits: the stack needs about 1.56 V at ss_cold, so XMP3 keeps only 57 mV there and
-* carries about 14 uA. Vo then sits within about 10 mV of cf1.
+* No cascode fits. XMP3 runs in weak inversion at the edge of saturation at ss_cold, where its
+* output conductance passes the supply ripple to g2. Two M2 fingers at half M2's density lower g2
+* by about 25 mV, which gives XMP3 83 mV at ss_cold (57 mV at full density), and Vo sits 15 to
+* 31 mV under cf1.
+* A filter between the replica and M2's gate lifts the gate's impedance and costs up to 1 deg of split.
 XMP3 g2 pw vdd vdd sky130_fd_pr__pfet_01v8 W=140 L=0.5 nf=70 ad=40.6 as=40.6 pd=320.6 ps=320.6      $ 17.5 uA, near M1's finger current in the core
-XMA1 g2 g2 r r sky130_fd_pr__nfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ M2 finger in its own p-well, body on its source as in the array
+XMA1 g2 g2 r r sky130_fd_pr__nfet_01v8 W=8 L=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16       $ two M2 fingers in their own p-well, body on their source as in the array
 XMA2 r r vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ follower input level, one of Ma's fingers
 * Six 1.57 pF MOS caps (9.4 pF) hold M2's gate as AC ground and still settle within 0.8 us of en.
 XCG1 vss g2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
