@@ -23,9 +23,9 @@ Vap1 cf1 cfbuf 0
 Vap2 cf2 cfbuf 0
 
 * REPLICA LINE G2
-* An M2 finger in its own p-well on a finger at the follower level, both at M1's finger current.
+* Two M2 fingers in their own p-well, as the bias block's replica, on a finger at the follower level, at M1's finger current.
 Ig2 vdd g2 {icf}
-XMg2 g2 g2 gmid gmid sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMg2 g2 g2 gmid gmid sky130_fd_pr__nfet_01v8 w=8 l=0.6 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMg1 gmid gmid 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cg2 g2 0 1n
 
