@@ -108,3 +108,25 @@ The block benches first read 100 kHz and 1.32 MHz from one `ac lin 2` run, which
 ## Records: signoff sim exits non-zero on a missed stretch row
 
 `make model_records` first stopped after the tran bench at ss_cold, because `signoff sim` exits non-zero when any row misses, stretch rows included. The make rule now prints the exit status and goes on, and model/records.py fails on any figure or file that a run did not leave.
+
+## Supply rejection is above its aim
+
+The psrr bench (1 V ac on vdd, input ac off, the ac bench's trim code) gave 5.9 / 6.1 uA/V on Iap1 / Iap2 at 1.32 MHz at tt and 32.8 / 29.7 uA/V at ss_cold, against the project's aim of 3 uA/V. We cut one path at a time in experiment decks, giving each path a supply or line that is quiet at ac and unchanged at DC, and read each share as the change in the output. At 1.32 MHz the split was:
+
+| Path | tt | ss_cold |
+|---|---|---|
+| followers' output source (Msource, its filter caps and pbias) | 6.0 uA/V | 8.1 uA/V |
+| g2 line | 2.2 uA/V | 28.7 uA/V |
+| Ma's load in the followers | 2.4 uA/V | 5.2 uA/V |
+| hold inverter (holdb at vdd on the output switch's gate) | 1.9 uA/V | 2.0 uA/V |
+| M2's drain on vdd | 1.5 uA/V | 1.3 uA/V |
+| cf1 and cf2 to vdd in the extracted network (133 fF each) | 1.1 uA/V | 1.1 uA/V |
+| feed into X | 0.3 uA/V | 0.4 uA/V |
+| xq and nbias lines | below 0.1 uA/V | below 0.1 uA/V |
+
+The shares are complex and partly cancel. At 100 kHz the pbias line, which does not track vdd, carries 18 to 27 uA/V. At ss_cold the g2 replica's pull-up XMP3 keeps only 57 mV, at the edge of saturation in weak inversion, and its output conductance (75 uS against the stack's 142 uS) passes 0.35 V/V of ripple to M2's gate. Three attempts on the g2 line:
+1. The replica's M2 finger widened to W=5 to centre Vo: XMP3 gained 9 mV and ss_cold improved only to 24.7 / 22.4 uA/V, because its conductance falls as exp(-Vds/Vt).
+2. An RC filter between the replica and M2's gate: 40 kOhm with 4.7 pF gave 4.75 / 6.11 uA/V at tt and 12.9 / 17.4 uA/V at ss_cold, but the split rose by about 1 deg at every corner (2.01 deg at ss_cold), because M2's gate-source capacitance lets a high-impedance gate follow Vo. 40 kOhm with 9.4 pF failed wake at ss_cold (3.30 us). The filter was dropped.
+3. The replica's M2 finger doubled at half density, kept: g2 falls by some 25 to 50 mV and XMP3 keeps 89 mV at ss_cold. On the landed circuit with the L=0.6 pair (`signoff sim ... psrr`) it gives 4.3 / 6.0 uA/V at tt, 12.7 / 14.3 at ss_cold and 3.8 / 5.6 at ff_hot. The price is Vo 38 to 62 mV under cf1 (`make dr_runs`), so R2 carries 3.9 to 8.1 uA of DC. A third finger gave 7.3 / 11.4 uA/V at ss_cold but put Vo 56 to 88 mV under cf1, and was not taken.
+
+The row stays a listed miss. What is left at tt and ff_hot is mostly Msource's own output conductance. An experiment with Msource at L=4 and its pbias diode at L=4 gave 4.0 / 4.6 uA/V at tt and 12.6 / 12.5 uA/V at ss_cold; 3 uA/V needs a cascode on Msource, which has not been built.
