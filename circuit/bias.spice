@@ -15,14 +15,14 @@ XIC2 pd eni vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 p
 * REFERENCE INPUT AND NBIAS
 * A subcircuit cannot short two ports, so a short poly link joins the pin to the nbias diode.
 XRL ibias nbias vss sky130_fd_pr__res_high_po w=1.41 l=4.3                                      $ about 1 kOhm, 10 mV at 10 uA
-XMN0 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ unit of the followers' sinks, carries the reference
+XMN0 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ unit of the followers' sinks, carries the reference; L=4 halves the sinks' gm/Id
 XCN0 vss nbias vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58        $ about 1.5 pF
 CWN nbias vss 40f                                                                                $ wire
 
 * WIDE PFET MIRROR
 * pw runs near weak inversion (0.25 uA per 2 um finger), so its outputs need only about 0.1 V.
 * Their cascodes take pbias as gate: the long pbias diode has about 0.3 V more Vsg than a wide L=0.5 pfet.
-XMN1 pw nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ 10 uA, same unit as the reference
+XMN1 pw nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ 10 uA, same unit as the reference
 XMP0 pws pw vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=40 ad=23.2 as=23.2 pd=183.2 ps=183.2   $ 40 fingers at 0.25 uA
 XMPC0 pw pbias pws vdd sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=40 ad=23.2 as=23.2 pd=183.2 ps=183.2 $ gives the diode the outputs' Vsd
 CWP pw vss 40f                                                                                   $ wire
@@ -31,8 +31,9 @@ CWP pw vss 40f                                                                  
 * The pbias sink sees only 0.15 V at ss_cold (pbias diode Vsg 1.47 V), so it runs in weak inversion.
 * The line runs at 40 uA so that it slews the followers' filter caps within the hold time.
 * The nw feed must not be cascoded from pbias: that closes a loop with a stable state at pbias = vdd.
-XMP1 nw pw vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=0.5 nf=9 ad=5.22 as=5.22 pd=41.22 ps=41.22     $ 9 fingers: no cascode, so it runs at 1.2 V more Vsd than pw
-XMN2 nw nw vss vss sky130_fd_pr__nfet_01v8 W=10 L=2 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8          $ 0.25 uA per finger
+* nw runs at a quarter of pbias, not a sixteenth, because MN3 copies the nw diode's noise into pbias.
+XMP1 nw pw vdd vdd sky130_fd_pr__pfet_01v8 W=72 L=0.5 nf=36 ad=20.88 as=20.88 pd=164.88 ps=164.88     $ 36 fingers, 10 uA: no cascode, so it runs at 1.2 V more Vsd than pw
+XMN2 nw nw vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 nf=40 ad=11.6 as=11.6 pd=103.2 ps=103.2          $ 0.25 uA per finger
 XMN3 pbias nw vss vss sky130_fd_pr__nfet_01v8 W=160 L=2 nf=160 ad=46.4 as=46.4 pd=412.8 ps=412.8  $ 40 uA, L=2 to keep the nw line's gate load small
 XMP2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32    $ a quarter of each follower's source
 XCP0 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58         $ about 1.5 pF

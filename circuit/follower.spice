@@ -6,14 +6,14 @@
 .subckt follower_core in out hold pd nbias pbias vdd vss drive gate
 
 * REGULATING AMPLIFIER
-Xma drive in vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; two amplifier unit fingers at M1's density set the input level
-Xmload drive pload vdd vdd sky130_fd_pr__pfet_01v8 W=192 L=0.5 nf=8 ad=27.84 as=34.8 pd=194.32 ps=242.9 ; 4 x the local diode, 40 uA, so Ma matches M1's current density
+Xma drive in vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.25 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; three amplifier unit fingers at M1's density set the input level
+Xmload drive pload vdd vdd sky130_fd_pr__pfet_01v8 W=288 L=0.5 nf=12 ad=41.76 as=48.72 pd=291.48 ps=340.06 ; 6 x the local diode, 60 uA, so Ma matches M1's current density
 
 * The load has only about 0.12 V below vdd at ss, 1.62 V, -40 C (the cascode gate sits near
 * 1.50 V), so it runs in weak inversion from its own line. A pbias mirror (L=2) has a Vdsat of
 * 0.29 V there and would run in triode, with an estimated loop gain near 5.
 Xmpdiode pload pload vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=0.5 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16
-Xmpsink pload nbf vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one nbias unit, 10 uA
+Xmpsink pload nbf vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one nbias unit, 10 uA
 
 * COMPENSATION
 * The zero at about 1/(2 pi 17k 0.34p) sits near the pole of the input node with 10 to 17 pF on it.
@@ -49,7 +49,7 @@ Xdn nbf holdb nbf nbf sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd
 Xdp pbf holdb pbf vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * CURRENT SOURCES
-Xmsink in nbf vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 ; 6 nbias units, 60 uA
+Xmsink in nbf vss vss sky130_fd_pr__nfet_01v8 W=12 L=4 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 ; 6 nbias units, 60 uA, L=4 for a low gm/Id: it passes its own and the line's noise to the output
 Xmsource d pbf vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=2 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 ; four times the pbias diode, 160 uA
 
 * HOLD SWITCHES, ISOLATED P-WELLS
