@@ -4,7 +4,10 @@ import json
 import os
 import re
 import sys
+from dataclasses import replace
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -16,6 +19,7 @@ from model.section import (F0_TARGET, Section, Source, f0, mismatch_db, output_n
 CODES = range(16)
 WHOLE_CIRCUIT = ROOT / "bench/ac.sp"
 YIELD_CORNERS = {"tt"}  # the mismatch row is given at typical only
+NOISE_CODE = 7  # the trim code of bench/noise.sp
 
 
 def whole_circuit_deck(simulator):
@@ -36,6 +40,7 @@ def nominal_section(simulator):
     """Sections at every trim code, from the block benches at this corner."""
     figures = simulator.run("amp", simulator.deck("amplifier parameters", blocks.amplifier_deck(1)))
     amplifier = blocks.amplifier_from(figures)
+    g2_transfer = blocks.g2_transfer(figures)
     noise = simulator.run("amp_noise", simulator.deck("amplifier noise", blocks.amplifier_noise_deck()),
                           expected=["amp_noise"])
     amplifier = amplifier.__class__(**{**amplifier.__dict__, "noise": noise["amp_noise"]})
@@ -47,14 +52,26 @@ def nominal_section(simulator):
 
     figures = simulator.run("follower", simulator.deck("follower parameters", blocks.follower_deck(1)))
     noise = simulator.run("follower_noise", simulator.deck("follower noise", blocks.follower_noise_deck()),
-                          expected=["follower1_noise", "follower2_noise"])
-    followers = [blocks.follower_from(figures, index, noise=noise[f"follower{index}_noise"]) for index in "12"]
+                          expected=[f"follower{index}_{label}" for index in "12" for label in blocks.TERMINATIONS]
+                          + ["bias_g2", "bias_xq", "bias_feed"])
+    followers = []
+    for index in "12":
+        follower = blocks.follower_from(figures, index)
+        current, voltage = blocks.follower_noise_split(noise, follower, index)
+        followers.append(replace(follower, noise=current, noise_voltage=voltage))
 
     figures = simulator.run("network", simulator.deck("network parameters", blocks.network_deck(1, CODES)))
     networks = {code: blocks.network_from(figures, code) for code in CODES}
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
-    return {code: Section(amplifier, networks[code], followers[0], followers[1], Source(), temperature)
-            for code in CODES}
+
+    # bias lines: g2 moves Vo's current, the feed enters X, and xq reaches X through the shunt
+    vo_noise = g2_transfer * noise["bias_g2"]
+    sections = {}
+    for code in CODES:
+        x_noise = np.hypot(noise["bias_feed"], noise["bias_xq"] / networks[code].r_shunt)
+        sections[code] = Section(amplifier, networks[code], followers[0], followers[1], Source(), temperature,
+                                 vo_noise, x_noise)
+    return sections
 
 
 def main():
@@ -94,6 +111,14 @@ def main():
     print(f"mismatch_db = {mismatch_db(section):.4f}")
     print(f"noise_ap1_pa_rthz = {noise1 * 1e12:.3f}")
     print(f"noise_ap2_pa_rthz = {noise2 * 1e12:.3f}")
+    bench_noise = output_noise(sections[NOISE_CODE])
+    print(f"noise_ap1_bench_code_pa_rthz = {bench_noise[0] * 1e12:.3f}")
+    print(f"noise_ap2_bench_code_pa_rthz = {bench_noise[1] * 1e12:.3f}")
+    print(f"follower_noise_pa_rthz = {section.follower1.noise * 1e12:.3f}")
+    print(f"follower_noise_voltage_nv_rthz = {section.follower1.noise_voltage * 1e9:.2f}")
+    print(f"amp_noise_pa_rthz = {section.amplifier.noise * 1e12:.3f}")
+    print(f"g2_noise_at_vo_pa_rthz = {section.vo_noise * 1e12:.3f}")
+    print(f"bias_noise_at_x_pa_rthz = {section.x_noise * 1e12:.3f}")
 
     record = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),

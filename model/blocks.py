@@ -129,8 +129,8 @@ def driven_in_turn(count, sources, measures):
 
 # AMPLIFIER
 def amplifier_deck(count):
-    # currents into the amplifier's X and Vo pins
-    control = driven_in_turn(count, {"x": "vx", "vo": "vvo"},
+    # currents into the amplifier's X and Vo pins, with X, Vo and g2 driven in turn
+    control = driven_in_turn(count, {"x": "vx", "vo": "vvo", "g2": "vg2"},
                              lambda drive, k: [(f"y{drive}_x", f"-i(vx_{k})"), (f"y{drive}_vo", f"i(vio_{k})")])
     return SUPPLY + copies("amp.cir", count) + "\n.control\nset num_threads=1\n" + "\n".join(control) + "\n.endc"
 
@@ -145,6 +145,11 @@ def amplifier_from(figures, k=0):
     c_miller = -y12.imag / w
     return Amplifier(gm=y21_low.real, ro=1 / y22_low.real, c_in=y11.imag / w - c_miller,
                      c_miller=c_miller, c_out=y22.imag / w - c_miller)
+
+
+def g2_transfer(figures, k=0):
+    """Short-circuit current at Vo for one volt on g2, at 1.32 MHz, in S."""
+    return abs(read_complex(figures, f"yg2_vo_mid_{k}"))
 
 
 def amplifier_noise_deck():
@@ -236,17 +241,58 @@ def follower_deck(count):
     return SUPPLY + copies("follower.cir", count) + "\n.control\nset num_threads=1\n" + "\n".join(control) + "\n.endc"
 
 
+# Each follower's output noise is read with two resistances at its input, the bench's 12 kOhm and
+# a lower one, which separates the current noise that reaches the output from the voltage noise at
+# the input, whose share depends on the impedance that the network presents.
+TERMINATIONS = {"wide": 12e3, "narrow": 3e3}
+TERMINATION_C = 10e-12
+
+
+def termination(resistance, f=F_MID):
+    """The bench's input network, R in parallel with 10 pF."""
+    return 1 / (1 / resistance + 2j * np.pi * f * TERMINATION_C)
+
+
+def noise_lines(output, source, name):
+    """One noise run at 1.32 MHz, echoing the output density as name."""
+    return [f"noise {output} {source} lin 1 {F_MID:g} {F_MID:g}",
+            f"let {name} = onoise_spectrum",
+            f'echo "{name} = $&{name}"']
+
+
 def follower_noise_deck():
     lines = ["", ".control", "set num_threads=1"]
-    for index, plot in (("1", "noise1"), ("2", "noise2")):
-        lines += [f"noise v(nsense{index}_0) iin{index}_0 lin 1 {F_MID:g} {F_MID:g}",
-                  f"setplot {plot}",
-                  f"let follower{index}_noise = onoise_spectrum",
-                  f'echo "follower{index}_noise = $&follower{index}_noise"']
+    for label, resistance in TERMINATIONS.items():
+        lines += [f"alter rnet1_0 = {resistance:g}", f"alter rnet2_0 = {resistance:g}"]
+        for index in "12":
+            lines += noise_lines(f"v(nsense{index}_0)", f"iin{index}_0", f"follower{index}_{label}")
+
+    # lines of the bias block that reach the core: g2 (M2's gate), xq (the shunt's quiet end) and the feed
+    for name, node in (("g2", "g2_0"), ("xq", "xq_0"), ("feed", "nfeed_0")):
+        lines += noise_lines(f"v({node})", "iin1_0", f"bias_{name}")
     return SUPPLY + copies("follower.cir", 1) + "\n".join(lines + [".endc"])
 
 
-def follower_from(figures, index, k=0, noise=0.0):
+def follower_noise_split(figures, follower, index):
+    """Output current noise and input voltage noise of one follower, from its two terminations.
+
+    The output noise power is |A|^2 (Si |Z/(Z+Zin)|^2 + Sv/|Z+Zin|^2) at each termination Z, two
+    equations in Si and Sv. It returns sqrt(Si) times |A| and sqrt(Sv)."""
+    gain = abs(follower.a_i(F_MID))
+    rows, powers = [], []
+    for label, resistance in TERMINATIONS.items():
+        z = termination(resistance)
+        z_sum = z + follower.z_in(F_MID)
+        rows.append([abs(z / z_sum) ** 2, gain ** 2 / abs(z_sum) ** 2])
+        powers.append(figures[f"follower{index}_{label}"] ** 2)
+    current, voltage = np.linalg.solve(np.array(rows), np.array(powers))
+    if min(current, voltage) < -1e-3 * max(abs(current), abs(voltage)):
+        raise SimulationError(f"follower {index}: the two terminations give no positive noise split "
+                              f"({current:.3g} A^2/Hz, {voltage:.3g} V^2/Hz)")
+    return np.sqrt(max(current, 0.0)), np.sqrt(max(voltage, 0.0))
+
+
+def follower_from(figures, index, k=0, noise=0.0, noise_voltage=0.0):
     w = 2 * np.pi * F_MID
     z_low = read_complex(figures, f"z{index}_low_{k}")
     z_mid = read_complex(figures, f"z{index}_mid_{k}")
@@ -256,4 +302,5 @@ def follower_from(figures, index, k=0, noise=0.0):
     lag = -np.angle(a_mid / a_low)
     pole = F_MID / np.tan(lag) if abs(lag) > 1e-9 else np.inf
     gain = abs(a_low) * np.sign(a_low.real)
-    return Follower(r_in=z_low.real, l_in=z_mid.imag / w, gain=gain, pole_hz=pole, noise=noise)
+    return Follower(r_in=z_low.real, l_in=z_mid.imag / w, gain=gain, pole_hz=pole, noise=noise,
+                    noise_voltage=noise_voltage)

@@ -49,7 +49,8 @@ def load(runs, corner):
 def section_of(record, code):
     parts = record["section"][str(code)]
     return Section(Amplifier(**parts["amplifier"]), Network(**parts["network"]), Follower(**parts["follower1"]),
-                   Follower(**parts["follower2"]), Source(**parts["source"]), parts["temperature"])
+                   Follower(**parts["follower2"]), Source(**parts["source"]), parts["temperature"],
+                   parts.get("vo_noise", 0.0), parts.get("x_noise", 0.0))
 
 
 def write(name, header, rows):

@@ -46,6 +46,7 @@ class Follower:
     gain: float        # output over input current at low frequency
     pole_hz: float     # gain = gain / (1 + j f / pole_hz)
     noise: float = 0.0  # output noise current, A/rtHz
+    noise_voltage: float = 0.0  # input noise voltage, in series with its input, V/rtHz
 
     def z_in(self, f):
         return self.r_in + 2j * np.pi * f * self.l_in
@@ -68,6 +69,8 @@ class Section:
     follower2: Follower
     source: Source
     temperature: float = 300.15
+    vo_noise: float = 0.0  # bias block's g2 line, as short-circuit current at Vo, A/rtHz
+    x_noise: float = 0.0   # bias block's feed and xq lines, as current into X, A/rtHz
 
     def with_codes(self, network):
         return replace(self, network=network)
@@ -200,8 +203,9 @@ def mismatch_db(section, frequency=None):
 def output_noise(section, frequency=F0_TARGET):
     """Output noise current density of Iap1 and Iap2, A/rtHz.
 
-    Each resistor's thermal current, the amplifier's current at Vo and each follower's own output
-    current are uncorrelated, so their powers add."""
+    Each resistor's thermal current, the amplifier's current at Vo, the bias lines' currents at Vo
+    and X, each follower's input voltage and its own output current are uncorrelated, so their
+    powers add."""
     net, amp = section.network, section.amplifier
     thermal = 4 * BOLTZMANN * section.temperature
     sources = [  # (from node, to node or None for ground, current density)
@@ -210,13 +214,25 @@ def output_noise(section, frequency=F0_TARGET):
         (X, CF2, np.sqrt(thermal / net.r1)),
         (VO, CF1, np.sqrt(thermal / net.r2)),
         (VO, None, amp.noise),
+        (VO, None, section.vo_noise),
+        (X, None, section.x_noise),
     ]
-    power = np.zeros(2)
+    injections = []
     for a, b, density in sources:
         injection = np.zeros(6, complex)
         injection[a] = 1
         if b is not None:
             injection[b] = -1
+        injections.append((injection, density))
+
+    # a follower's input voltage stands in series with its input branch
+    for branch, follower in ((I1, section.follower1), (I2, section.follower2)):
+        injection = np.zeros(6, complex)
+        injection[branch] = 1
+        injections.append((injection, follower.noise_voltage))
+
+    power = np.zeros(2)
+    for injection, density in injections:
         state = solve(section, frequency, injection)
         gains = (section.follower1.a_i(frequency) * state[I1], section.follower2.a_i(frequency) * state[I2])
         power += np.abs(gains) ** 2 * density ** 2

@@ -94,3 +94,26 @@ def test_no_crossing_is_an_error():
     section = ideal(F0)
     with pytest.raises(ValueError):
         f0(section, low=10e6, high=20e6)
+
+
+def test_follower_input_voltage_noise_of_the_ideal_section():
+    # A voltage e in series with follower 1's input sets cf1 to e. At f0, with R2 = beta R1 and
+    # C1 = beta C2, Iap2 = e j G1 (1 - j)/(1 + j), so |Iap2| = e/R1, and
+    # |Iap1| = (e/R1) |1/beta + j (2 + 1/beta)| / sqrt(2).
+    section = ideal(F0)
+    beta, r1, e = 0.95, section.network.r1, 1e-5  # far above the resistors
+    noisy = replace(section, follower1=replace(section.follower1, noise_voltage=e))
+    noise1, noise2 = output_noise(noisy, frequency=F0)
+    assert noise2 == pytest.approx(e / r1, rel=1e-5)
+    assert noise1 == pytest.approx(e / r1 * abs(1 / beta + 1j * (2 + 1 / beta)) / np.sqrt(2), rel=1e-5)
+
+
+def test_bias_noise_at_x_passes_like_the_input():
+    # Without R1 and R2, a current at X flows through C1 into follower 1 and, through the amplifier
+    # and C2 = C1/beta, out of follower 2, so both outputs carry it in full.
+    section = ideal(F0)
+    quiet = replace(section, network=replace(section.network, r1=1e12, r2=1e12))
+    noisy = replace(quiet, x_noise=1e-9)
+    noise1, noise2 = output_noise(noisy, frequency=F0)
+    assert noise1 == pytest.approx(1e-9, rel=1e-4)
+    assert noise2 == pytest.approx(1e-9, rel=1e-4)

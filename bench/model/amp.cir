@@ -7,10 +7,13 @@ Ccf# cf# 0 1
 Ecf# cfbuf# 0 cf# 0 1
 
 * REPLICA LINE G2
+* The 1 F capacitor holds g2 at the replica's DC level and lets Vg2 drive it at AC, so the bench
+* gives the transfer from g2 to the current at Vo. The line's own noise comes from the bias block.
 Ig2# vdd g2# 16.5u
 XMg2# g2# g2# gmid# gmid# sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMg1# gmid# gmid# 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Cg2# g2# 0 1n
+Cg2# g2# g2ac# 1
+Vg2# g2ac# 0 dc 0 ac 0
 
 * X DRIVE AT THE FOLLOWER LEVEL
 * The ports are driven by ideal sources on purpose: the model needs the block's short-circuit

@@ -2,8 +2,10 @@
 Iref# 0 ibias# dc 10u
 Rref# ibias# 0 10meg
 Xbias# ibias# vdd pd# g2# xq# nbias# pbias# feed# vdd 0 bias
-Rfeed# feed# 0 200k
+Vfeed# feed# feedload# 0
+Rfeed# feedload# 0 200k
 Cg2# g2# 0 1p
+Hfeed# nfeed# 0 Vfeed# 1
 
 * BOTH FOLLOWERS
 * Each input sees 12 kOhm and 10 pF to an AC ground that is open at DC, near the network's
