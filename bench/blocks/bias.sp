@@ -13,7 +13,7 @@ XB ibias en pd g2 xq nbias pbias feed vdd 0 bias
 * DUMMY USERS
 * Own supplies keep the dummies out of the bias supply current.
 Vdn dn 0 {vdd/2}
-XDN dn nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN dn nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vds ds 0 {vdd}
 Vdp dp 0 {vdd/2}
 XDP dp pbias ds ds sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; a quarter of the diode, 10 uA

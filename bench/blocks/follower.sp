@@ -6,7 +6,7 @@ follower block bench
 * Diode-connected copies of the nbias and pbias lines that the bias block provides.
 Vbias vbias 0 {vdd}
 Inbias vbias nbias 10u
-Xnbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xnbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Ipbias pbias 0 10u
 Xpbias pbias pbias vbias vbias sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
