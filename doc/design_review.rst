@@ -7,6 +7,9 @@ The first cut at typical was then reviewed against the corners (DR-12 to DR-17),
 slow, cold corner (M2 in its own p-well, a source feed into X, Ma doubled, the network resized) was reviewed again before
 it was adopted, with the three CI corners, the crossings and a 30-sample mismatch run simulated on the changed
 netlists (DR-18 to DR-22).
+A review of the landed macro against distortion, noise and supply rejection, and a reading of its distortion analysis
+by a reviewer with the plan alone, added DR-23 to DR-27; the changes that followed are sizing only, with no change of
+topology.
 The table keeps each fault that held, its fix and what covers it now.
 Every case now has a test or a run; the figures quoted are from the runs named.
 
@@ -129,3 +132,29 @@ Every case now has a test or a run; the figures quoted are from the runs named.
      - medium
      - Recentred on the extracted core (DR-14): the unit capacitors were enlarged so that the crossings use codes 1 to 14.
      - ``make crossings``, ``doc/crossings.md``.
+   * - DR-23
+     - THD of Iap2 at 10 uA peak was -33.8, -29.9 and -37.5 dB at tt, ss_cold and ff_hot. M2 carries M1's current plus the network's load current iL = Vo/R2 + s C2 Vo, and iL over gm2, which swings with M1's current (some 50 to 770 uA over a period at tt), distorts Vo; C2 doubles the second harmonic in Iap2. The remedies are bounded: more current costs power at tt, a lower gm/Id lifts Vgs1 against Ma's pull-up at ss_cold, and a buffer into C2 needs some 0.46 mA.
+     - low (stretch row)
+     - M1 and M2 at L=0.6 with 28 fingers each (20 at L=0.25 before): the kit's threshold falls with length there, so the finger runs at a gm/Id of 13 against 17 /V at tt at the same gate-source voltage, and carries some 500 uA at 1.92 mW in all. The larger Cx was paid back in the network: the matching shunt halved to 163 kOhm, R2 and C2 reset for beta 0.97, and C scaled by 1.15 with R by 1/1.15. Iap2 now reads -42.4, -38.2 and -46.0 dB; ss_cold stays a listed miss.
+     - ``tran`` at every corner (thd_ap1, thd_ap2, function_gain), ``power``; doc/failures.md; ``signoff/pending``.
+   * - DR-24
+     - (BR-5 of the plan's review.) The analysis accounted for about half of Iap2's second harmonic: the model, from the amplifier's own large-signal curves, gave -38.1, -36.7 and -39.6 dB against the transistors' -33.8, -29.9 and -37.5 dB, so 46 to 79 % of the harmonic's amplitude was put down to the amplifier and the rest was untraced.
+     - medium
+     - Measured, block by block, before any remedy: the current into each follower already carries the whole harmonic (-30.9 dB into follower 2 at ss_cold against -31.0 dB out), X is clean (-74 dB) and Vo carries -35.0 dB. With ideal drive at X and ideal virtual grounds the amplifier and network alone give the same figures, so the followers, trim switches, bias lines and feed carry no share that the runs resolve. The rest of the gap is the model's own: its amplifier bench runs M1 at one finger current at every corner (18 uA now), while M1 carries 15.2 uA a finger at ss_cold in circuit. On the changed circuit the model's Iap2 HD2 lies 1.3, 3.8 and 0.1 dB under thd_split's at tt, ss_cold and ff_hot.
+     - ``make dr_runs`` (bench ``thd_split``: second harmonic of X, Vo, each follower's input current and each output at the three corners); doc/failures.md.
+   * - DR-25
+     - The model's output noise lay 2 to 3.5 pA/rtHz under the transistors' (10.9 to 11.8 against 12.9 to 15.1 pA/rtHz), untraced, and the outputs missed 8 pA/rtHz at every corner.
+     - low (stretch row)
+     - The model now takes each follower's input noise voltage through the section's impedances, the g2 line's noise at Vo and the bias lines' noise at X, and lies 0.25 to 0.5 dB above the transistors. The followers' nbias units run at L=4, Ma on three fingers at 60 uA and the nw line at 10 uA: 11.5, 10.2 to 10.6 and 11.6 to 12.7 pA/rtHz at tt, ss_cold and ff_hot, still a listed miss.
+     - ``noise`` at every corner against the model bench's noise at code 7; ``wake`` and ``startup`` after each bias-line change; doc/failures.md.
+   * - DR-26
+     - Supply rejection at ss_cold: 1 V of ripple on vdd moved Iap1 and Iap2 by 33 and 30 uA at 1.32 MHz (52 and 28 uA at 100 kHz, 74 uA on Iap2 at 5 MHz). The g2 replica's pull-up keeps 57 mV at ss_cold, at the edge of saturation in weak inversion, and passes 0.35 V/V of the ripple to M2's gate.
+     - medium
+     - The replica's M2 finger doubled at half density, which gives the pull-up 88 mV: 12.3 and 14.4 uA/V at ss_cold, 4.6 and 6.2 at tt, 4.2 and 5.7 at ff_hot, against the project's aim of 3 uA/V. Vo then sits 38 to 62 mV under cf1 and R2 carries 3.9 to 8.1 uA of DC (DR-3). A filter on g2 cost up to 1 deg of split and was not taken. What is left at tt is the followers' output source.
+     - ``psrr`` at every corner (stretch rows psrr_ap1 and psrr_ap2 of the project's own); doc/failures.md; ``signoff/pending``.
+   * - DR-27
+     - The 10 uA input makes M1's current swing, a supply current of some 0.36 mA peak at 1.32 MHz, coherent with the excitation and 36 times the signal. An integrator whose receive channels share the supply sees it.
+     - low
+     - None in the circuit: it is M1's signal current. The power bench prints it (idd_f0_ua, 337 uA peak at tt), and the datasheet gives it with the supply rejection table.
+     - ``power``; doc/datasheet.md.
+

@@ -64,7 +64,13 @@ The noise bench gave about 90 pA/rtHz on each output at tt against the specifica
 1. A 512 kOhm and 4.7 pF filter on both lines in each follower, bypassed while hold is high: 11.7 pA/rtHz at tt.
 2. Twice the filter capacitance, a filter on g2 and a longer Msink: 9.4 to 9.6 pA/rtHz, but the wake-up failed (see above) and the longer Msink broke its mirror ratio, so both were undone.
 3. The filters as built (pbias 512 kOhm and 6.3 pF, nbias 102 kOhm and 3.1 pF, a 40 uA pbias line), after the wake and start-up fixes above and the network scaling: about 14 pA/rtHz at tt.
-What is left is mostly the nbias line (filtered only from 510 kHz, because its bypass switch cannot settle it at ss_cold), Ma's flicker noise and the followers' own sources (Msink, Msource). A larger Ma would need more current at M1's density. The row stays a listed miss.
+
+We then ranked the devices with ngspice's per-device noise summary on the noise bench's decks. At tt on Iap1 the largest were the nbias filter resistor in the follower (6.2 pA/rtHz), Ma (5.9, mostly flicker), Msink (5.6), Msource (3.8), the local load's sink Mpsink (3.2), the nbias diode XMN0 (3.1), each finger of the g2 replica (3.0) and the nw diode (2.5); flicker noise was 42 to 49 % of the total. Two more attempts:
+
+4. The nbias unit (XMN0, XMN1, Msink, Mpsink) at L=8, Ma at three fingers and the nw line at 10 uA: 9.97 pA/rtHz at tt and 8.6 to 11.0 over the corners, but wake failed at ss_cold (2.95 us, ready_after_settle -0.36 us) and gave no figure at ff_hot, and startup gave no figure at tt. nbias rose to 1.15 V with a diode gm of 37 uS and settled late, pbias followed, and pbf then settled through the 3.2 us pbias filter.
+5. The nbias unit at L=4 (nbias at 0.95 to 0.98 V) with the same Ma and nw changes, kept: L=4 halves the sinks' gm/Id, Ma runs at 60 uA on three fingers (its load six times the local diode, the density still M1's), and the nw diode's noise reaches pbias four times instead of sixteen. On the landed circuit with the L=0.6 pair and the network scaled by 1.36 (`signoff sim ... noise`) the outputs read 11.5 / 11.4 pA/rtHz at tt, 10.2 / 10.6 at ss_cold and 12.7 / 11.6 at ff_hot, for 70 uW more at tt. The same change had given 11.0 pA/rtHz at tt on the earlier network, so the scaled network's lower resistances account for most of the difference.
+
+What is left at tt is Ma's flicker noise (4.8 pA/rtHz), the nbias filter resistor (3.9), Msink (3.8), Msource's thermal noise (3.8) and the g2 replica (3.0 for each finger). A fourth Ma finger would cost more power, Msource has no headroom for more overdrive at ss_cold (pbias at 0.17 V), and larger nbias filter caps cannot be charged by the line within the hold time. The row stays a listed miss.
 
 ## THD of Iap2 is above the stretch limit
 
@@ -72,7 +78,7 @@ Iap2's THD was -31.5 dB at tt and -27.9 dB at ss_cold in the first cut. M2 carri
 1. The source feed, which raised M1's current at ss_cold from 216 to 259 uA: -33.0 dB at tt and -29.3 dB at ss_cold.
 2. The network scaled by 1.18 (R1 lower, so a smaller swing at X): -33.8 dB at tt and -29.9 dB at ss_cold in the CI run of the extracted core.
 
-We then split the second harmonic between the blocks with `make dr_runs` (bench thd_split: the tran bench's stimulus with sense sources between the network and each follower). On the landed circuit it gave, against each signal's own fundamental:
+We then split the second harmonic between the blocks with `make dr_runs` (bench thd_split: the tran bench's stimulus with sense sources between the network and each follower). On the circuit of commit 22150fe, before the changes below, it gave, against each signal's own fundamental:
 
 | Corner | X | Vo | follower 2 input | Iap2 | follower 1 input | Iap1 |
 |---|---|---|---|---|---|---|
@@ -87,7 +93,9 @@ Three further attempts on the amplifier, each with the tran bench at the three c
 2. Longer fingers at the same current density. The kit's nfet_01v8 threshold falls with length near L=0.5, so a W=4 finger at 16.5 uA needs the same 0.738 V at L=0.5 as at L=0.25 (tt), at a gm/Id of 13.5 against 16.8 /V, and the followers keep their headroom. L=0.5 with 24 fingers gave -38.4 / -34.4 / -42.0 dB at 1.74 mW, L=0.6 with 28 fingers -40.5 / -36.4 / -44.3 dB at 1.88 mW. L=0.75 with 32 fingers reached -42.4 / -38.2 / -46.3 dB but drew 1.99 mW, and with 28 fingers amp.pole2_mhz fell to 47 MHz.
 3. L=0.6 with 28 fingers kept, because it meets the stretch row at tt and ff_hot within the power left. The longer fingers triple M1's gate area, and Cx moved Iap1 by -0.33 to -0.54 dB of ripple and Iap1 against Iap2 at f0 by -0.22 dB until the network was retuned: the matching shunt halved to 163 kOhm (the shunt is lifted in the layout so that its shorter column clears the cf lines), R2 and C2 reset for the new beta of 0.97, and the network scaled by a further 1.15 so that Cx takes a smaller share of function_gain (-0.935 dB at ss_cold against -0.987 dB unscaled).
 
-The row stays a listed miss at ss_cold, where M1 carries 424 uA against 502 uA at tt (`make dr_runs`) and runs at a higher gm/Id in the cold. Ma's pull-up leaves the followers' level, and so M1's current, about 18 % short there (33 uA against 40 uA before the change), and more current costs power at tt, where the limit applies.
+On the landed circuit, with the followers' and the g2 replica's changes for noise and supply rejection, the tran bench gives Iap2 -42.4 / -38.2 / -46.0 dB and Iap1 -48.5 / -46.6 / -49.9 dB at tt / ss_cold / ff_hot, and thd_split gives the followers no share above 1 % at any corner.
+
+The row stays a listed miss at ss_cold, where M1 carries 425 uA against 497 uA at tt (`make dr_runs`) and runs at a higher gm/Id in the cold. Ma's pull-up, with about 0.12 V across it at ss_cold, leaves the followers' level and so M1's current short there, and more current costs power at tt, where the limit applies.
 
 ## Model: the amplifier bench's X drive carried a bias finger's noise
 
@@ -130,3 +138,7 @@ The shares are complex and partly cancel. At 100 kHz the pbias line, which does 
 3. The replica's M2 finger doubled at half density, kept: g2 falls by some 25 to 50 mV and XMP3 keeps 89 mV at ss_cold. On the landed circuit with the L=0.6 pair (`signoff sim ... psrr`) it gives 4.3 / 6.0 uA/V at tt, 12.7 / 14.3 at ss_cold and 3.8 / 5.6 at ff_hot. The price is Vo 38 to 62 mV under cf1 (`make dr_runs`), so R2 carries 3.9 to 8.1 uA of DC. A third finger gave 7.3 / 11.4 uA/V at ss_cold but put Vo 56 to 88 mV under cf1, and was not taken.
 
 The row stays a listed miss. What is left at tt and ff_hot is mostly Msource's own output conductance. An experiment with Msource at L=4 and its pbias diode at L=4 gave 4.0 / 4.6 uA/V at tt and 12.6 / 12.5 uA/V at ss_cold; 3 uA/V needs a cascode on Msource, which has not been built.
+
+## Model: output noise 2 to 3.5 pA/rtHz below the transistors
+
+The model added the followers' own output noise and the resistors' thermal noise as uncorrelated powers and gave 8.3 pA/rtHz where the noise bench gave 11.0 on the same circuit. Three terms were missing. Each follower's input noise voltage (25.7 to 29.0 nV/rtHz, mostly Ma, read from the follower bench at two source resistances) drives the section's own impedances and so reaches both outputs (1.5 to 1.7 dB). The g2 line's noise, from the bias block, moves Vo through M2 (0.2 to 0.8 dB), and the feed and xq lines add a current at X (0.05 dB). The model bench now prints its noise at the noise bench's code 7 as well, and lies 0.25 to 0.5 dB above the transistors at the three corners. The remainder is not traced; a follower's input noise voltage and its output noise current share nbf and are likely correlated.
