@@ -3,7 +3,8 @@
 impart-shift is a current-mode quadrature phase shifter for an inductive position sensor on SKY130 (sky130A).
 The excitation current enters node X and leaves as two opposite first-order all-pass copies, Iap1 (inverting) and Iap2 (non-inverting), whose phase against the input passes 90 degrees at f0 = 1.32 MHz.
 The all-pass is the current-mode section on a two-NMOS inverting amplifier of Yuce et al., "Realization of first-order current-mode filters with low number of MOS transistors" (section 2), with R2 = beta R1 and C1 = beta C2 corrected for the source and the input capacitance.
-M2 sits in its own isolated p-well with its body on Vo, so both amplifier devices are free of body effect and beta stays near 0.95 at every corner.
+M2 sits in its own isolated p-well with its body on Vo, so both amplifier devices are free of body effect and beta stays near 0.97 at every corner.
+M1 and M2 use long fingers (L=0.6 um), which run at a lower gm/Id than short ones at the same gate-source voltage and so halve the second harmonic that the network's load current leaves on Vo.
 A small feed from the reference supplies X the DC current that the source's 200 kOhm draws, so X sits on the follower level and M1's current follows the follower's replica finger.
 A 4-bit MIM bank in C1 and C2 trims f0, and a wake-up sequencer on sky130_fd_sc_hd powers the macro up and raises READY on a fixed count.
 
@@ -67,12 +68,20 @@ The drawn cells pass their own configurations, `signoff run signoff/amp.toml` an
 
 | Configuration | Row | Worst | Greatest | Limit | DRC, LVS | Area |
 |---|---|---|---|---|---|---|
-| signoff/amp.toml | amp.pole2_mhz (MHz) | 54.06 at tt | 55.56 | at least 50 | clean, matched | 31.1 x 10.5 um |
-| signoff/network.toml | network.span_ratio | 1.970 at ff_hot | 2.001 | at least 1.5 | clean, matched | 480 x 113 um |
+| signoff/amp.toml | amp.pole2_mhz (MHz) | 53.28 at tt | 55.05 | at least 50 | clean, matched | 60.7 x 10.5 um |
+| signoff/network.toml | network.span_ratio | 1.987 at ff_hot | 2.016 | at least 1.5 | clean, matched | 537 x 127 um |
 
 The planted faults are caught in the same run: the amplifier's isolated p-well tap without contacts (LVS), the reference pin left off the nbias diode (startup), hold tied high (wake), the wire estimate on X typed 4p for 40f (model_f0) and hold released one cycle late by the sequencer (seq_bench).
 The crossings of the specification's ranges are recorded in `doc/crossings.md` (`make crossings`, outside CI), and the design-review cases with their runs in `doc/design_review.rst`.
 Every stretch figure missed stands in `signoff/pending`.
+
+The rows psrr_ap1 and psrr_ap2 are the project's own (signoff/impart_shift.toml), because the specification gives no supply rejection: an excitation driver on the same supply puts its ripple at f0, and we aim at 3 uA of output per volt of ripple at 1.32 MHz.
+The psrr bench applies 1 V ac to vdd at the trim code that the ac bench chooses, with the input's ac off.
+
+<!-- BEGIN psrr table -->
+<!-- END psrr table -->
+
+The input signal itself draws a supply current at f0, because M1's current follows X: 337 uA peak at tt for the 10 uA peak input (`signoff sim signoff/impart_shift.toml power --corner tt`, figure idd_f0_ua), coherent with the excitation.
 
 ![Drawn core: network (left) and amplifier (right)](doc/core_layout.png)
 
@@ -82,15 +91,15 @@ Every stretch figure missed stands in `signoff/pending`.
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | one supply for the analog blocks and the sequencer |
 | iin | current in | X near one M1 gate-source voltage | excitation current, from 200 kOhm in parallel with 0.5 pF; the source's 200 kOhm must return to vss at DC, because the macro feeds X the 3.75 uA that it draws |
-| iap1, iap2 | current out | into a diode-connected NMOS | 79.6 to 106.3 uA of bias over the corners (`make dr_runs`) plus the all-pass signal, sourced by the macro; valid only once ready is high |
-| ibias | current in | about 0.86 V | 10 uA reference, sunk by the macro; it must be valid no later than 200 ns after the wake rise |
+| iap1, iap2 | current out | into a diode-connected NMOS | 76 to 104 uA of bias over the corners (`make dr_runs`) plus the all-pass signal, sourced by the macro; valid only once ready is high |
+| ibias | current in | about 0.98 V | 10 uA reference, sunk by the macro; it must be valid no later than 200 ns after the wake rise |
 | t0 to t3 | digital in | vdd levels, static | binary trim code of the C1 and C2 banks (t3 is the MSB); a higher code lowers f0 |
 | clk | digital in | 20 MHz | sequencer clock; it may stop in power-down |
 | rst_n | digital in | active low | asynchronous reset of the sequencer |
 | wake | digital in | asynchronous | high requests operation, low is power-down |
 | ready | digital out | | high once both outputs have settled |
 
-At hold release each output steps from its dump load to the pin, with a transient on the pins before ready rises: iap1 peaks at 202 uA at tt against a settled peak of 105 uA (`signoff sim ... wake --corner tt`, extracted core).
+At hold release each output steps from its dump load to the pin, with a transient on the pins before ready rises: iap1 peaks at 183 uA at tt against a settled peak of 96 uA (`signoff sim ... wake --corner tt`, extracted core).
 
 ## Operation
 
@@ -110,7 +119,7 @@ While hold is high, switches also bypass the resistors of the followers' bias-li
 | flow/sequencer/ | configuration and constraints of the sequencer's OpenROAD flow |
 | model/ | the section model (section.py), its block benches (blocks.py), the model bench, the yield estimate, distortion and the records |
 | scripts/ | sequencer synthesis (Yosys) and its SPICE writer, the datasheet's tables and plots, the layout pictures |
-| bench/ | ngspice decks for every row (ac, match, tran, power, pd, wake, noise, stab, startup), post scripts, block benches in bench/blocks, the model's block circuits in bench/model, the sequencer's testbenches and flow script in bench/logic |
+| bench/ | ngspice decks for every row (ac, match, tran, power, pd, wake, noise, psrr, stab, startup), the design-review runs (dr2_pd, dr3_op, thd_split), post scripts, block benches in bench/blocks, the model's block circuits in bench/model, the sequencer's testbenches and flow script in bench/logic |
 | meas/ | phase, magnitude, THD and settling of sampled waveforms |
 | tests/ | pytest on the measurement code, the model and the sequencer; planted faults in tests/faults |
 | signoff/ | the sign-off configurations (impart_shift, amp, network), the locked limits and the pending list |
@@ -132,5 +141,5 @@ Outside CI:
 
 - `make model_records` runs the model bench and the tran bench at the three corners and writes records/model (f0 against every trim code, the model's parameters and yield, ripple and split against the source resistance, THD against input amplitude).
 - `make plots` runs the ac bench at the three corners and the wake bench at tt, then draws the datasheet's plots from those runs and from records/model (`python3 -m pip install matplotlib` first).
-- `make crossings` runs the ac bench and each block's bench at the six crossings of `records/crossings.toml`, `make dr_runs` prints the design-review operating points (I(R2) and the followers' headroom over corners and supply, the power-down branches above 10 nA), and `make pictures` redraws the layout pictures.
+- `make crossings` runs the ac bench and each block's bench at the six crossings of `records/crossings.toml`, `make dr_runs` prints the design-review operating points (I(R2) and the followers' headroom over corners and supply, the power-down branches above 10 nA) and the split of the second harmonic between the blocks at the three corners, and `make pictures` redraws the layout pictures.
 - `python3 scripts/datasheet_tables.py VALUES_CSV RUN_NAME` fills the generated tables of the datasheet and of this page from the spec/values.csv of a sign-off run and from records/model.

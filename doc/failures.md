@@ -142,3 +142,7 @@ The row stays a listed miss. What is left at tt and ff_hot is mostly Msource's o
 ## Model: output noise 2 to 3.5 pA/rtHz below the transistors
 
 The model added the followers' own output noise and the resistors' thermal noise as uncorrelated powers and gave 8.3 pA/rtHz where the noise bench gave 11.0 on the same circuit. Three terms were missing. Each follower's input noise voltage (25.7 to 29.0 nV/rtHz, mostly Ma, read from the follower bench at two source resistances) drives the section's own impedances and so reaches both outputs (1.5 to 1.7 dB). The g2 line's noise, from the bias block, moves Vo through M2 (0.2 to 0.8 dB), and the feed and xq lines add a current at X (0.05 dB). The model bench now prints its noise at the noise bench's code 7 as well, and lies 0.25 to 0.5 dB above the transistors at the three corners. The remainder is not traced; a follower's input noise voltage and its output noise current share nbf and are likely correlated.
+
+## Model: the outputs' mismatch reads 0.15 dB where the transistors read none
+
+With the long amplifier fingers and the g2 replica at half density, the model's nominal mismatch of Iap1 against Iap2 at f0 rose from 0.04 to 0.15 dB at tt and 0.25 dB at ff_hot (`make model_records`, records/model/yield.csv and source_impedance.csv), while the 30-sample match bench averages 0.02 dB. Its Iap2 ripple reads -0.18 and -0.36 dB against the ac bench's 0.08 and -0.07 dB. Its beta is 0.987 against the amplifier block bench's 0.972 loaded with R2, and a 1.5 % beta error alone moves Iap1 by about 0.13 dB. Its f0 still agrees within 0.17 % at every corner (model_f0), and its yield of the mismatch row stays 100 %. The cause is not traced yet.
