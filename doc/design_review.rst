@@ -36,7 +36,7 @@ Every case now has a test or a run; the figures quoted are from the runs named.
      - DC current in R2 (-2 to 68 uA over corners) unbalanced M1 and M2, moving beta by about 3.9% and THD toward -36 dB.
      - medium
      - g2 is a diode-connected replica of M2 standing on a copy of the follower-1 input level, so Vo's DC equals the follower input and R2 carries no DC.
-     - ``amp_block`` prints beta loaded with R2. ``make dr_runs`` (bench ``dr3_op``) prints I(R2): 1.27 uA at tt, 0.90 at ss_cold, 0.89 at ff_hot, 0.92 and 1.52 at tt with 1.62 V and 1.98 V. THD from ``tran``.
+     - ``amp_block`` prints beta loaded with R2. ``make dr_runs`` (bench ``dr3_op``) prints I(R2). Since the replica's M2 fingers run at half density for supply rejection (DR-26), Vo sits under cf1 and R2 carries 5.9 uA at tt, 3.9 at ss_cold, 8.1 at ff_hot, 5.9 and 5.8 at tt with 1.62 V and 1.98 V, at most 1.6 % of M1's current; beta reads 0.970 to 0.979 (``amp_block`` at the crossings). THD from ``tran``.
    * - DR-4
      - At ss_cold the follower inputs sit at 0.75 V and a cascode with its body on vss needs 1.56 to 1.62 V on its gate, so the loop saturates and Rp rises toward 400 Ohm.
      - high
