@@ -145,7 +145,7 @@ The model added the followers' own output noise and the resistors' thermal noise
 
 ## Model: the outputs' mismatch reads 0.15 dB where the transistors read none
 
-With the long amplifier fingers and the g2 replica at half density, the model's nominal mismatch of Iap1 against Iap2 at f0 rose from 0.04 to 0.15 dB at tt and 0.25 dB at ff_hot (`make model_records`, records/model/yield.csv and source_impedance.csv), while the 30-sample match bench averages 0.02 dB. Its Iap2 ripple reads -0.18 and -0.36 dB against the ac bench's 0.08 and -0.07 dB. Its beta is 0.987 against the amplifier block bench's 0.972 loaded with R2, and a 1.5 % beta error alone moves Iap1 by about 0.13 dB. Its f0 still agrees within 0.17 % at every corner (model_f0), and its yield of the mismatch row stays 100 %. The cause is not traced yet.
+With the long amplifier fingers and the g2 replica at half density, the model's nominal mismatch of Iap1 against Iap2 at f0 rose from 0.04 to 0.15 dB at tt and 0.25 dB at ff_hot (`make model_records`, records/model/yield.csv and source_impedance.csv), while the 30-sample match bench averages 0.01 dB. Its Iap2 ripple reads -0.18 and -0.36 dB against the ac bench's 0.08 and -0.07 dB. Its beta is 0.987 against the amplifier block bench's 0.972 loaded with R2, and a 1.5 % beta error alone moves Iap1 by about 0.13 dB. Its f0 still agrees within 0.17 % at every corner (model_f0), and its yield of the mismatch row stays 100 %. The cause is not traced yet.
 
 ## Faults: the reference-open patch stopped applying
 
