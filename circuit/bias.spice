@@ -41,9 +41,8 @@ CWB pbias vss 40f                                                               
 
 * G2 REPLICA
 * No cascode fits. XMP3 runs in weak inversion at the edge of saturation at ss_cold, where its
-* output conductance passes the supply ripple to g2. Two M2 fingers at half M2's density lower g2
-* by about 25 mV, which gives XMP3 83 mV at ss_cold (57 mV at full density), and Vo sits 15 to
-* 31 mV under cf1.
+* output conductance passes the supply ripple to g2. Two M2 fingers at half M2's density lower g2,
+* which gives XMP3 88 mV at ss_cold (57 mV at full density), and Vo sits 38 to 62 mV under cf1.
 * A filter between the replica and M2's gate lifts the gate's impedance and costs up to 1 deg of split.
 XMP3 g2 pw vdd vdd sky130_fd_pr__pfet_01v8 W=140 L=0.5 nf=70 ad=40.6 as=40.6 pd=320.6 ps=320.6      $ 17.5 uA, near M1's finger current in the core
 XMA1 g2 g2 r r sky130_fd_pr__nfet_01v8 W=8 L=0.6 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16       $ two M2 fingers in their own p-well, body on their source as in the array
