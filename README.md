@@ -107,7 +107,7 @@ The input signal itself draws a supply current at f0, because M1's current follo
 | vdd, vss | supply | 1.62 to 1.98 V | one supply for the analog blocks and the sequencer |
 | iin | current in | X near one M1 gate-source voltage | excitation current, from 200 kOhm in parallel with 0.5 pF; the source's 200 kOhm must return to vss at DC, because the macro feeds X the 3.75 uA that it draws |
 | iap1, iap2 | current out | into a diode-connected NMOS | 76 to 104 uA of bias over the corners (`make dr_runs`) plus the all-pass signal, sourced by the macro; valid only once ready is high |
-| ibias | current in | about 0.98 V | 10 uA reference, sunk by the macro; it must be valid no later than 200 ns after the wake rise |
+| ibias | current in | about 0.98 V at tt, 0.94 to 1.02 V over the corners and crossings (bias block bench) | 10 uA reference, sunk by the macro; it must be valid no later than 200 ns after the wake rise |
 | t0 to t3 | digital in | vdd levels, static | binary trim code of the C1 and C2 banks (t3 is the MSB); a higher code lowers f0 |
 | clk | digital in | 20 MHz | sequencer clock; it may stop in power-down |
 | rst_n | digital in | active low | asynchronous reset of the sequencer |

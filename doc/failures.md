@@ -119,12 +119,12 @@ The block benches first read 100 kHz and 1.32 MHz from one `ac lin 2` run, which
 
 ## Supply rejection is above its aim
 
-The psrr bench (1 V ac on vdd, input ac off, the ac bench's trim code) gave 5.9 / 6.1 uA/V on Iap1 / Iap2 at 1.32 MHz at tt and 32.8 / 29.7 uA/V at ss_cold, against the project's aim of 3 uA/V. We cut one path at a time in experiment decks, giving each path a supply or line that is quiet at ac and unchanged at DC, and read each share as the change in the output. At 1.32 MHz the split was:
+The psrr bench (1 V ac on vdd, input ac off, the ac bench's trim code) gave 5.9 / 6.1 uA/V on Iap1 / Iap2 at 1.32 MHz at tt and 32.8 / 29.7 uA/V at ss_cold, against the project's aim of 3 uA/V. We cut one path at a time in experiment decks made from the psrr bench's runs (not kept in the repository), giving each path a supply or line that is quiet at ac and unchanged at DC, and read each share as the change in the output. At 1.32 MHz the split was as below, on the circuit with the L=0.25 pair and the g2 replica of attempt 3; the g2 share at ss_cold was 28.7 uA/V before that attempt.
 
 | Path | tt | ss_cold |
 |---|---|---|
 | followers' output source (Msource, its filter caps and pbias) | 6.0 uA/V | 8.1 uA/V |
-| g2 line | 2.2 uA/V | 28.7 uA/V |
+| g2 line | 2.2 uA/V | 11.4 uA/V |
 | Ma's load in the followers | 2.4 uA/V | 5.2 uA/V |
 | hold inverter (holdb at vdd on the output switch's gate) | 1.9 uA/V | 2.0 uA/V |
 | M2's drain on vdd | 1.5 uA/V | 1.3 uA/V |
@@ -150,3 +150,7 @@ With the long amplifier fingers and the g2 replica at half density, the model's 
 ## Faults: the reference-open patch stopped applying
 
 The first CI run after the nbias unit moved to L=4 failed its faults check with an error, not a miss: the patch's context still held the nbias diode at L=2, so patch rejected its only hunk. The patch now carries the current context. Applied to a copy, it still leaves startup without a figure at tt (both outputs near 0 uA), so the row fails as intended.
+
+## Network: a shorter matching shunt shorted x to cf1
+
+Halving the matching shunt for the long M1 fingers first shortened its 0.35 um units from 78.8 to 50 um. LVS of the network then reported x and cf1 shorted: the shunt column stands on the floor of the layout, its top end came down below the cf1 and cf2 lines, and the metal2 riser that takes x from the shunt's top crossed them. A try with 0.69 um units at the old length failed DRC (li and metal1 spacing along the column), because the layout script's pad sizes are those of the 0.35 um and 1.41 um cells only. layout/network.tcl now lifts a short shunt column so that its top end sits 2 um above the cf2 line; units from 40 to 78.8 um pass DRC and LVS, and the shunt uses 40 um units.
