@@ -8,16 +8,22 @@ CORNER ?= tt
 .PHONY: all sequencer layout pictures check test signoff table blocks crossings dr_runs model_records plots clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := amp network
+DRAWN := amp network follower_core bias
 
 all: sequencer layout
 
 # DRAWN CORE
 layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl circuit/%.spice
+build/gds/%.gds: layout/%.tcl circuit/%.spice layout/lib.tcl
 	mkdir -p build/gds
 	$(MAGIC) layout/$*.tcl > build/gds/$*.log 2>&1 || (tail -20 build/gds/$*.log; exit 1)
+	test -s $@
+
+# follower_core is drawn from the follower's file
+build/gds/follower_core.gds: layout/follower.tcl circuit/follower.spice layout/lib.tcl
+	mkdir -p build/gds
+	$(MAGIC) layout/follower.tcl > build/gds/follower_core.log 2>&1 || (tail -20 build/gds/follower_core.log; exit 1)
 	test -s $@
 
 pictures: layout

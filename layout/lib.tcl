@@ -1,0 +1,139 @@
+# Shared drawing procedures for the cell scripts. Coordinates are in um and snap to the 5 nm grid;
+# the caller has set `units internal` and `snap internal`.
+
+# SCHEMATIC SIZES
+# Every X line of a netlist, as a dict of name -> {model, nodes, params}; continuation lines joined.
+proc read_netlist {path} {
+    set file [open $path]
+    set text [string map [list "\n+" " "] [read $file]]
+    close $file
+    set devices [dict create]
+    foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {![string match X* $line]} continue
+        regsub {\s[;$].*$} $line "" line
+        set model ""
+        set nodes {}
+        set params [dict create]
+        foreach token [lrange $line 1 end] {
+            if {[string match *=* $token]} {
+                lassign [split $token =] key value
+                dict set params [string tolower $key] $value
+            } elseif {[string match sky130_fd_pr__* $token]} {
+                set model $token
+            } elseif {$model eq ""} {
+                lappend nodes $token
+            }
+        }
+        dict set devices [lindex $line 0] [dict create model $model nodes $nodes params $params]
+    }
+    return $devices
+}
+
+# One parameter of one device, with an error that names the netlist when it is missing.
+proc device_param {devices name key} {
+    if {![dict exists $devices $name params $key]} {
+        error "no $key on $name in the schematic"
+    }
+    return [dict get $devices $name params $key]
+}
+
+# GEOMETRY
+proc grid {value} {
+    return [expr {round($value * 200.0)}]
+}
+
+proc area {x1 y1 x2 y2} {
+    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
+        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Cuts between metal levels, from level to level (0 is local interconnect).
+proc stack {x y from to {wx 0.6} {wy 0.6}} {
+    set cuts {mcon via1 via2 via3 via4}
+    set hx [expr {$wx / 2.0}]
+    set hy [expr {$wy / 2.0}]
+    for {set level $from} {$level < $to} {incr level} {
+        set cut [lindex $cuts $level]
+        set grow [expr {$level == 3 ? 0.1 : 0.0}]
+        rect $cut [expr {$x - $hx - $grow}] [expr {$y - $hy - $grow}] \
+            [expr {$x + $hx + $grow}] [expr {$y + $hy + $grow}]
+    }
+}
+
+proc place {cell x y} {
+    area $x $y $x $y
+    getcell $cell child 0 0
+}
+
+# Port on metal in the top cell, numbered in the order of the calls.
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    area $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# Tap ring of the given diffusion, contacted up to metal1, outer edges x1 y1 x2 y2.
+proc tap_ring {diffusion x1 y1 x2 y2 {width 0.6}} {
+    set contact [dict get {psd psc nsd nsc} $diffusion]
+    foreach {layer inset} [list $diffusion 0 locali 0.1 m1 0.1 $contact 0.175 mcon 0.175] {
+        set a1 [expr {$x1 + $inset}]
+        set b1 [expr {$y1 + $inset}]
+        set a2 [expr {$x2 - $inset}]
+        set b2 [expr {$y2 - $inset}]
+        set t [expr {$width - 2 * $inset}]
+        rect $layer $a1 $b1 $a2 [expr {$b1 + $t}]
+        rect $layer $a1 [expr {$b2 - $t}] $a2 $b2
+        rect $layer $a1 $b1 [expr {$a1 + $t}] $b2
+        rect $layer [expr {$a2 - $t}] $b1 $a2 $b2
+    }
+}
+
+# DEVICE CELLS
+# Each size is generated once, as a cell of its own, and placed by its origin with place.
+proc generate {generator args} {
+    magic::gencell sky130::$generator prototype {*}$args
+    set cell [instance list celldef prototype]
+    select cell prototype
+    delete
+    select clear
+    return $cell
+}
+
+# RUN
+# Opens the cell, sources its floorplan and writes build/gds/CELL.gds; any error exits non-zero,
+# so a failed step fails the build.
+proc draw_cell {cell body} {
+    drc off
+    crashbackups stop
+    file delete -force build/gds/$cell.gds
+    load $cell -silent
+    select top cell
+    edit
+    units internal
+    snap internal
+    if {[catch {uplevel #0 $body} problem]} {
+        puts stderr "layout/$cell.tcl: $problem"
+        exit 1
+    }
+    load $cell -silent
+    select top cell
+    gds write build/gds/$cell.gds
+    quit -noprompt
+}
