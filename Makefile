@@ -5,12 +5,12 @@ CONFIG := signoff/impart_shift.toml
 BENCHES := ac match tran power pd wake noise stab startup
 CORNER ?= tt
 
-.PHONY: all sequencer layout pictures check test signoff table blocks crossings dr_runs model_records plots clean
+.PHONY: all sequencer layout merged pictures check test signoff table blocks crossings dr_runs model_records plots clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := amp network follower_core bias
 
-all: sequencer layout
+all: sequencer layout merged
 
 # DRAWN CORE
 layout: $(DRAWN:%=build/gds/%.gds)
@@ -25,6 +25,24 @@ build/gds/follower_core.gds: layout/follower.tcl circuit/follower.spice layout/l
 	mkdir -p build/gds
 	$(MAGIC) layout/follower.tcl > build/gds/follower_core.log 2>&1 || (tail -20 build/gds/follower_core.log; exit 1)
 	test -s $@
+
+# MERGED EXTRACTIONS
+# Magic extracts every finger as a device. The whole-circuit benches simulate the follower and the
+# bias block from their extractions with parallel fingers merged, which keeps the device count of
+# the schematics.
+MERGED := follower_core bias
+
+merged: $(MERGED:%=build/merged/%.spice)
+
+build/merged/follower_core.spice: build/gds/follower_core.gds circuit/follower.spice signoff/follower.toml scripts/merge_fingers.py
+	mkdir -p build/merged
+	signoff extract signoff/follower.toml follower_core > build/merged/follower_core.log 2>&1 || (cat build/merged/follower_core.log; exit 1)
+	$(PYTHON) scripts/merge_fingers.py build/extracted/follower_core.spice $@
+
+build/merged/bias.spice: build/gds/bias.gds circuit/bias.spice signoff/bias.toml scripts/merge_fingers.py
+	mkdir -p build/merged
+	signoff extract signoff/bias.toml bias > build/merged/bias.log 2>&1 || (cat build/merged/bias.log; exit 1)
+	$(PYTHON) scripts/merge_fingers.py build/extracted/bias.spice $@
 
 pictures: layout
 	$(PYEDA) scripts/layout_png.py

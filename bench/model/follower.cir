@@ -10,8 +10,8 @@ Hfeed# nfeed# 0 Vfeed# 1
 * BOTH FOLLOWERS
 * Each input sees 12 kOhm and 10 pF to an AC ground that is open at DC, near the network's
 * impedance at cf1 and cf2, and each output a diode-connected mirror input.
-Xf1# in1# out1# 0 pd# nbias# pbias# vdd 0 follower
-Xf2# in2# out2# 0 pd# nbias# pbias# vdd 0 follower
+Xf1# in1# out1# 0 pd# nbias# pbias# vdd 0 loop1# loop1# follower_core
+Xf2# in2# out2# 0 pd# nbias# pbias# vdd 0 loop2# loop2# follower_core
 Iin1# 0 net1# dc 0 ac 0
 Rnet1# net1# return1# 12k
 Cnet1# net1# return1# 10p
