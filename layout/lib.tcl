@@ -81,6 +81,11 @@ proc place {cell x y} {
     getcell $cell child 0 0
 }
 
+# The box in um, as x1 y1 x2 y2.
+proc box_microns {} {
+    return [lmap value [box values] {expr {$value / 200.0}}]
+}
+
 # Port on metal in the top cell, numbered in the order of the calls.
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
@@ -103,6 +108,13 @@ proc tap_ring {diffusion x1 y1 x2 y2 {width 0.6}} {
         rect $layer $a1 $b1 [expr {$a1 + $t}] $b2
         rect $layer [expr {$a2 - $t}] $b1 $a2 $b2
     }
+}
+
+# One of the kit's drawing commands (sky130::subconn_guard_draw, sky130::deep_nwell_draw) over the
+# area x1 y1 x2 y2; they read the box in internal units.
+proc kit_ring {command x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    $command
 }
 
 # DEVICE CELLS

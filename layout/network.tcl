@@ -1,39 +1,8 @@
-drc off
-crashbackups stop
-file delete -force build/gds/network.gds
-load network -silent
-select top cell
-edit
-units internal
-snap internal
+source layout/lib.tcl
 
-# A failed step must fail the build, so the whole script exits non-zero on an error.
-if {[catch {
+draw_cell network {
 
     # SCHEMATIC SIZES
-    proc read_netlist {path} {
-        set file [open $path]
-        set text [string map [list "\n+" " "] [read $file]]
-        close $file
-        set devices [dict create]
-        foreach line [split $text "\n"] {
-            set line [string trim $line]
-            if {![string match X* $line]} continue
-            set model ""
-            set params [dict create]
-            foreach token [lrange $line 1 end] {
-                if {[string match *=* $token]} {
-                    lassign [split $token =] key value
-                    dict set params $key $value
-                } elseif {[string match sky130_fd_pr__* $token]} {
-                    set model $token
-                }
-            }
-            dict set devices [lindex $line 0] [dict create model $model params $params]
-        }
-        return $devices
-    }
-
     set devices [read_netlist circuit/network.spice]
 
     proc matching {pattern} {
@@ -41,30 +10,21 @@ if {[catch {
         return [lsort -dictionary [lsearch -all -inline -regexp [dict keys $devices] $pattern]]
     }
 
-    proc model {name} {
-        global devices
-        return [dict get $devices $name model]
-    }
-
-    proc param {name key} {
-        global devices
-        return [dict get $devices $name params $key]
-    }
-
     # All instances of a group share one size, or the placement below no longer holds.
     proc group {pattern count keys} {
+        global devices
         set names [matching $pattern]
         if {[llength $names] != $count} {
             error "$pattern: [llength $names] instances in the schematic, the layout places $count"
         }
         set first [lindex $names 0]
-        set size [dict create model [model $first]]
+        set size [dict create model [dict get $devices $first model]]
         foreach key $keys {
-            dict set size $key [param $first $key]
+            dict set size $key [device_param $devices $first $key]
         }
         foreach name $names {
             foreach key $keys {
-                if {[param $name $key] != [dict get $size $key]} {
+                if {[device_param $devices $name $key] != [dict get $size $key]} {
                     error "$name: $key differs from $first"
                 }
             }
@@ -86,84 +46,7 @@ if {[catch {
         }
     }
 
-    # GEOMETRY HELPERS
-    # Coordinates are in um and snap to the 5 nm grid.
-    proc grid {value} {
-        return [expr {round($value * 200.0)}]
-    }
-
-    proc area {x1 y1 x2 y2} {
-        box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
-            [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
-    }
-
-    proc rect {layer x1 y1 x2 y2} {
-        area $x1 $y1 $x2 $y2
-        paint $layer
-    }
-
-    proc hwire {layer x1 x2 y width} {
-        set half [expr {$width / 2.0}]
-        rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-    }
-
-    proc vwire {layer x y1 y2 width} {
-        set half [expr {$width / 2.0}]
-        rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-    }
-
-    # Cuts between metal levels, from level to level (0 is local interconnect).
-    proc stack {x y from to {wx 0.6} {wy 0.6}} {
-        set cuts {mcon via1 via2 via3 via4}
-        set hx [expr {$wx / 2.0}]
-        set hy [expr {$wy / 2.0}]
-        for {set level $from} {$level < $to} {incr level} {
-            set cut [lindex $cuts $level]
-            set grow [expr {$level == 3 ? 0.1 : 0.0}]
-            rect $cut [expr {$x - $hx - $grow}] [expr {$y - $hy - $grow}] \
-                [expr {$x + $hx + $grow}] [expr {$y + $hy + $grow}]
-        }
-    }
-
-    proc place {cell x y} {
-        area $x $y $x $y
-        getcell $cell child 0 0
-    }
-
-    proc pin {name layer x1 y1 x2 y2} {
-        rect $layer $x1 $y1 $x2 $y2
-        area $x1 $y1 $x2 $y2
-        label $name c $layer
-        port make
-    }
-
-    # Tap ring of the given diffusion, contacted up to metal1, outer edges x1 y1 x2 y2.
-    proc tap_ring {diffusion x1 y1 x2 y2 {width 0.6}} {
-        set contact [dict get {psd psc nsd nsc} $diffusion]
-        foreach {layer inset} [list $diffusion 0 locali 0.1 m1 0.1 $contact 0.175 mcon 0.175] {
-            set a1 [expr {$x1 + $inset}]
-            set b1 [expr {$y1 + $inset}]
-            set a2 [expr {$x2 - $inset}]
-            set b2 [expr {$y2 - $inset}]
-            set t [expr {$width - 2 * $inset}]
-            rect $layer $a1 $b1 $a2 [expr {$b1 + $t}]
-            rect $layer $a1 [expr {$b2 - $t}] $a2 $b2
-            rect $layer $a1 $b1 [expr {$a1 + $t}] $b2
-            rect $layer [expr {$a2 - $t}] $b1 $a2 $b2
-        }
-    }
-
     # DEVICE CELLS
-    # Each size is generated once and placed by its origin.
-    proc generate {generator args} {
-        magic::gencell sky130::$generator prototype {*}$args
-        set cell [instance list celldef prototype]
-        select cell prototype
-        delete
-        select clear
-        return $cell
-    }
-
     set unit_cell(1) [generate sky130_fd_pr__cap_mim_m3_1 w [dict get $c1unit w] l [dict get $c1unit l]]
     set strip_cell(1) [generate sky130_fd_pr__cap_mim_m3_1 w [dict get $c1strip w] l [dict get $c1strip l]]
     set unit_cell(2) [generate sky130_fd_pr__cap_mim_m3_1 w [dict get $c2unit w] l [dict get $c2unit l]]
@@ -719,13 +602,4 @@ if {[catch {
     pin vo m3 [expr {$vo_x - 0.4}] [expr {$y_vo + 2.0}] [expr {$vo_x + 0.4}] [expr {$y_vo + 3.0}]
     pin cf1 m3 [expr {$c1_cf - 0.4}] [expr {$y_cf1 + 1.0}] [expr {$c1_cf + 0.4}] [expr {$y_cf1 + 2.0}]
     pin cf2 m3 [expr {$c2_cf - 0.4}] [expr {$y_cf2 + 1.0}] [expr {$c2_cf + 0.4}] [expr {$y_cf2 + 2.0}]
-
-    # WRITE
-    select top cell
-    gds write build/gds/network.gds
-
-} problem]} {
-    puts stderr "layout/network.tcl: $problem"
-    exit 1
 }
-quit -noprompt

@@ -129,7 +129,7 @@ While hold is high, switches also bypass the resistors of the followers' bias-li
 | Path | Contents |
 |---|---|
 | circuit/ | one block a file: amp, network, follower, bias, and the levels above, shifter and impart_shift; sequencer.spice is generated |
-| layout/ | Magic scripts of the drawn core (amp.tcl, network.tcl), which read their sizes from the schematics and write build/gds/ |
+| layout/ | Magic scripts of the drawn core (amp.tcl, network.tcl), which read their sizes from the schematics and write build/gds/, and the drawing procedures that they share (lib.tcl) |
 | rtl/sequencer.sv | wake-up sequencer |
 | flow/sequencer/ | configuration and constraints of the sequencer's OpenROAD flow |
 | model/ | the section model (section.py), its block benches (blocks.py), the model bench, the yield estimate, distortion and the records |
