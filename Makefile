@@ -5,7 +5,7 @@ CONFIG := signoff/impart_shift.toml
 BENCHES := ac match tran power pd wake noise stab startup
 CORNER ?= tt
 
-.PHONY: all sequencer layout pictures check test signoff table blocks crossings dr_runs model_records plots clean
+.PHONY: all sequencer layout pictures check test signoff table blocks crossings dr_runs model_records gradient plots clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := amp network follower_core bias
@@ -95,6 +95,10 @@ PLOTS ?=
 model_records: all
 	$(MAKE) --no-print-directory -j2 RUNS=build/records $(RECORD_RUNS:%=sim.%)
 	$(PYTHON) model/records.py --runs build/records
+
+# C1 against C2 under a linear gradient, from the drawn network and records/model/parameters.csv
+gradient: build/gds/network.gds
+	$(PYEDA) model/gradient.py
 
 # The model's plots read records/model, so make model_records comes first when the model changes.
 plots: all

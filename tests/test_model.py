@@ -5,6 +5,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
+from model.gradient import centroid, effect
 from model.section import (Follower, f0, ideal, mismatch_db, output_noise, response, ripple_db, split_deg,
                            worst)
 
@@ -117,3 +118,29 @@ def test_bias_noise_at_x_passes_like_the_input():
     noise1, noise2 = output_noise(noisy, frequency=F0)
     assert noise1 == pytest.approx(1e-9, rel=1e-4)
     assert noise2 == pytest.approx(1e-9, rel=1e-4)
+
+
+# CAPACITANCE GRADIENT
+def test_zero_gradient_changes_nothing():
+    figures = effect(ideal(F0), 0.0, 317.0)
+    assert figures["ratio_error"] == 0
+    assert figures["mismatch_change_db"] == pytest.approx(0, abs=1e-9)
+    assert figures["split_change_deg"] == pytest.approx(0, abs=1e-9)
+    assert figures["split_largest_change_deg"] == pytest.approx(0, abs=1e-9)
+
+
+def test_doubled_gradient_doubles_the_ratio_error():
+    gradient = 1e-5
+    single, double = effect(ideal(F0), gradient, 317.0), effect(ideal(F0), 2 * gradient, 317.0)
+    assert single["ratio_error"] == pytest.approx(gradient * 317.0, rel=1e-2)
+    assert double["ratio_error"] / single["ratio_error"] == pytest.approx(2, rel=1e-2)
+    assert double["mismatch_change_db"] / single["mismatch_change_db"] == pytest.approx(2, rel=1e-2)
+    assert double["split_largest_change_deg"] / single["split_largest_change_deg"] == pytest.approx(2, rel=1e-2)
+
+
+def test_common_centroid_cancels_a_gradient():
+    units = [(1, symbol, x, y, 1.0) for symbol, x, y in
+             (("f", -1, 1), ("1", 0, 1), ("f", 1, 1), ("f", -1, -1), ("1", 0, -1), ("f", 1, -1))]
+    x, y, area = centroid(units, 1, 2)
+    assert (x, y, area) == pytest.approx((0, 0, 6))
+    assert centroid(units, 1, 0)[:2] == pytest.approx((0, 0))

@@ -132,7 +132,7 @@ While hold is high, switches also bypass the resistors of the followers' bias-li
 | layout/ | Magic scripts of the drawn core (amp.tcl, network.tcl), which read their sizes from the schematics and write build/gds/, and the drawing procedures that they share (lib.tcl) |
 | rtl/sequencer.sv | wake-up sequencer |
 | flow/sequencer/ | configuration and constraints of the sequencer's OpenROAD flow |
-| model/ | the section model (section.py), its block benches (blocks.py), the model bench, the yield estimate, distortion and the records |
+| model/ | the section model (section.py), its block benches (blocks.py), the model bench, the yield estimate, distortion, the bound on a gradient between C1 and C2 (gradient.py) and the records |
 | scripts/ | sequencer synthesis (Yosys) and its SPICE writer, the datasheet's tables and plots, the layout pictures |
 | bench/ | ngspice decks for every row (ac, match, tran, power, pd, wake, noise, psrr, stab, startup), the design-review runs (dr2_pd, dr3_op, thd_split), post scripts, block benches in bench/blocks, the model's block circuits in bench/model, the sequencer's testbenches and flow script in bench/logic |
 | meas/ | phase, magnitude, THD and settling of sampled waveforms |

@@ -227,6 +227,27 @@ The model's mean is its nominal mismatch of 0.15 dB at tt, where the 30 transist
 The model's yield of the mismatch row is 100 % of 2,000 draws (model_yield, a stretch row, at least 99.73 %), from the model bench at tt in the sign-off run of the performance table; the figures of this section's table are from records/model/yield.csv.
 The model bench runs the yield at tt only, where the specification gives the mismatch row, and skips it at ss_cold and ff_hot.
 
+### Gradient between C1 and C2
+
+The kit's mismatch models carry no gradient, and C1 and C2 are two common-centroid arrays some 300 um apart, so a linear capacitance gradient across the macro changes their ratio by the gradient times the distance between their centroids.
+model/gradient.py reads the MIM units from build/gds/network.gds, labels them with the core maps of layout/network.tcl and takes the area-weighted centroid of the units that each capacitor uses at the trim code.
+At the nominal code 7, C1's centroid lies at (124.3, 61.8) um and C2's at (441.3, 59.8) um, 316.95 um apart (316.83 um at code 6).
+
+A gradient of 0.1 % per 100 um along that line, which is the worst direction, changes C1/C2 by 0.317 %.
+In the section model at tt this moves the mismatch row by 0.013 dB and the split row by 0.074 deg, and no point of the split between 100 kHz and 2.64 MHz moves by more than 0.091 deg.
+That section is the tt row of records/model/parameters.csv (code 6) with C1 and C2 scaled to code 7 by their MIM area.
+The row holds no shunt, no series resistance of C1 and C2 and no follower inductance, so the same gradient was also applied to a section of ideal parts with the same R1, beta and f0, which gives 0.014 dB and 0.091 deg.
+We take 0.014 dB and 0.091 deg as the bound. Added to the transistor figures above, it gives at most 0.101 dB of mismatch and 1.21 deg of split, against limits of 0.3 dB and 3 deg.
+
+Inside one array the gradient cancels to first order.
+The centroids of bits 1 to 3 lie exactly at the centre of the core, and the units in use at code 7 have theirs within 1.8 um (C1) and 2.6 um (C2) of it, because bit 0 sits 14.7 um off centre and the fixed strip has no partner.
+For a capacitance that is linear in position this residue is already part of the centroid distance above.
+If the capacitance went instead as 1/(1 + g r), as a thickness gradient would give, each array would gain a second-order term of 0.22 ppm (C1) and 0.24 ppm (C2) in its worst direction.
+The ratio's own second-order term, g^2 d^2 / 2 with the gradient's zero midway between the arrays, is about 5 ppm.
+
+The figures are from `make gradient` on the layout of commit cc29f70 and are written to records/model/gradient.csv.
+tests/test_model.py checks that a zero gradient leaves both rows unchanged and that twice the gradient gives twice the ratio error.
+
 ## Power
 
 Active power at tt is 1.92 mW with a 10 uA peak input (limit 2.2 mW), 1.56 mW at ss_cold and 2.25 mW at ff_hot, where no row applies.
@@ -334,4 +355,5 @@ The network takes 537 by 127 um and the amplifier 60.7 by 10.5 um; both are DRC 
 
 - The performance table: `signoff run signoff/impart_shift.toml` of `bash .ci/run` on a clean clone, named in the table's first line.
 - Trim, model parameters, source impedance and THD: `make model_records`, which runs the model and tran benches at the three corners and writes records/model; records/model/runs.txt names the commit.
+- Gradient between C1 and C2: `make gradient`, from build/gds/network.gds and records/model/parameters.csv.
 - Plots: `make plots` for the response, split and wake plots, and the same records for trim and THD; `make pictures` for the layout.
