@@ -57,15 +57,15 @@ Xloadoff loadoff loadoff 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9
 
 .control
 set num_threads=1
-save v(in) i(vin) i(vout) i(vmain) i(vinheld) i(voutheld) i(voff) v(drive) i(vprobe) @m.xdut.xmc.msky130_fd_pr__nfet_01v8[id]
+save v(in) v(xdut.d) i(vin) i(vout) i(vmain) i(vinheld) i(voutheld) i(voff) v(drive) i(vprobe)
 
 * OPERATING POINT
 op
 echo "vin_v = $&v(in)"
 let iout = i(vout)*1e6
 echo "iout_ua = $&iout"
-let icasc = @m.xdut.xmc.msky130_fd_pr__nfet_01v8[id]*1e6
-echo "icasc_ua = $&icasc"
+let casc_vds = (v(xdut.d) - v(in))*1e3
+echo "casc_vds_mv = $&casc_vds"
 let itotal = -i(vmain)*1e6
 echo "itotal_ua = $&itotal"
 
