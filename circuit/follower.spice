@@ -17,7 +17,7 @@ Xmpsink pload nbf vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 p
 
 * COMPENSATION
 * The zero at about 1/(2 pi 17k 0.34p) sits near the pole of the input node with 10 to 17 pF on it.
-Xrz drive comp vss sky130_fd_pr__res_high_po w=0.35 l=18 mult=1
+Xrz drive comp vss sky130_fd_pr__res_high_po_0p35 l=18
 Xcc comp vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13 mult=1
 
 * CASCODE, ISOLATED P-WELL
@@ -29,15 +29,15 @@ Xmc d gate in in sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=12 ad=17.4 as=20.3 pd=1
 * switches settle the lines while hold is high. The nbias switch has little overdrive at ss_cold,
 * so its filter must also settle on its own within a few hundred nanoseconds. The pbias cap is
 * large against Msource's gate-drain overlap, which kicks pbf when the output switch closes.
-Xrnbn0 nbias nbf vss sky130_fd_pr__res_high_po w=0.35 l=102
+Xrnbn0 nbias nbf vss sky130_fd_pr__res_high_po_0p35 l=102
 Xcn0 vss nbf vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xcn1 vss nbf vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xbn nbias hold nbf nbf sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; isolated p-well and wide, because nbias sits near its threshold at ss_cold
-Xrpbn0 pbias pbn1 vss sky130_fd_pr__res_high_po w=0.35 l=102
-Xrpbn1 pbn1 pbn2 vss sky130_fd_pr__res_high_po w=0.35 l=102
-Xrpbn2 pbn2 pbn3 vss sky130_fd_pr__res_high_po w=0.35 l=102
-Xrpbn3 pbn3 pbn4 vss sky130_fd_pr__res_high_po w=0.35 l=102
-Xrpbn4 pbn4 pbf vss sky130_fd_pr__res_high_po w=0.35 l=102
+Xrpbn0 pbias pbn1 vss sky130_fd_pr__res_high_po_0p35 l=102
+Xrpbn1 pbn1 pbn2 vss sky130_fd_pr__res_high_po_0p35 l=102
+Xrpbn2 pbn2 pbn3 vss sky130_fd_pr__res_high_po_0p35 l=102
+Xrpbn3 pbn3 pbn4 vss sky130_fd_pr__res_high_po_0p35 l=102
+Xrpbn4 pbn4 pbf vss sky130_fd_pr__res_high_po_0p35 l=102
 Xcp0 vdd pbf vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xcp1 vdd pbf vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xcp2 vdd pbf vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -69,15 +69,6 @@ Xminvn holdb hold vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=
 * Minimum size: it only has to hold the input node low against leakage while the sources are off.
 Xmclamp in pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRE LOADS
-Cwin in vss 30f ; wire
-Cwdrive drive vss 10f ; wire
-Cwgate gate vss 10f ; wire
-Cwcomp comp vss 5f ; wire
-Cwd d vss 15f ; wire
-Cwdump dump vss 5f ; wire
-Cwpload pload vss 5f ; wire
-Cwholdb holdb vss 3f ; wire
 .ends follower_core
 
 .subckt follower in out hold pd nbias pbias vdd vss
