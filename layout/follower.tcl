@@ -102,7 +102,6 @@ proc dummy {size net side} {
 # above its row; the lines of one row must keep 0.8 um apart.
 proc free_spot {low high preferred} {
     global links row
-    set best ""
     for {set step 0} {$step <= 4000} {incr step} {
         foreach sign {1 -1} {
             set x [expr {$preferred + $sign * $step * 0.05}]
@@ -119,7 +118,7 @@ proc free_spot {low high preferred} {
             }
         }
     }
-    error "no room for a riser between $low and $high"
+    error "no room for a metal3 line between $low and $high"
 }
 
 proc link {net x y level} {
@@ -142,7 +141,6 @@ proc mos {part cx cy x_left x_right} {
     set last [expr {$first + $nf * $pitch}]
     place [dict get $form cell] $cx $cy
 
-    set nets [lsort -unique $strips]
     set order {}
     foreach net $strips {
         if {$net ni $order} {

@@ -154,3 +154,11 @@ The first CI run after the nbias unit moved to L=4 failed its faults check with 
 ## Network: a shorter matching shunt shorted x to cf1
 
 Halving the matching shunt for the long M1 fingers first shortened its 0.35 um units from 78.8 to 50 um. LVS of the network then reported x and cf1 shorted: the shunt column stands on the floor of the layout, its top end came down below the cf1 and cf2 lines, and the metal2 riser that takes x from the shunt's top crossed them. A try with 0.69 um units at the old length failed DRC (li and metal1 spacing along the column), because the layout script's pad sizes are those of the 0.35 um and 1.41 um cells only. layout/network.tcl now lifts a short shunt column so that its top end sits 2 um above the cf2 line; units from 40 to 78.8 um pass DRC and LVS, and the shunt uses 40 um units.
+
+## Follower layout: lone short gate pads under metal1's minimum area
+
+The first follower_core layout failed DRC on metal1 area (m1.6 in KLayout's deck, met1.6 in Magic's) at six places. The L=0.15 single-finger devices (the hold inverter, the clamp, the pbias bypass switch and the charge dummies) were strapped at their top gate pad only, and the kit's bottom pad is 0.29 by 0.23 um of metal1, 0.067 um2. layout/follower.tcl now straps both pads of every gate shorter than 0.26 um with a 0.6 um metal1 bar and a metal2 bar.
+
+## Follower layout: via1 wider than the strips it sits on
+
+Magic's deck also gave over 1000 marks of 'Metal1 overlap of Via1 < 0.03um in one direction' (via.5a) at the corners of every strip via and every gate strap via. A 0.26 um via1 sat on the kit's 0.23 um source and drain strips and on 0.23 um gate bars, so no direction had 0.03 um of metal1 over its full width. Each strip via now has its own 0.26 by 0.32 um metal1 pad, gate bars are 0.26 um tall and reach 0.05 um past their vias, and a stack that starts on metal1 gets a 0.3 by 0.6 um pad. KLayout's deck had not flagged these.
