@@ -14,10 +14,9 @@ XIC2 pd eni vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 p
 
 * REFERENCE INPUT AND NBIAS
 * A subcircuit cannot short two ports, so a short poly link joins the pin to the nbias diode.
-XRL ibias nbias vss sky130_fd_pr__res_high_po w=1.41 l=4.3                                      $ about 1 kOhm, 10 mV at 10 uA
+XRL ibias nbias vss sky130_fd_pr__res_high_po_1p41 l=4.3                                       $ about 1 kOhm, 10 mV at 10 uA
 XMN0 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ unit of the followers' sinks, carries the reference; L=4 halves the sinks' gm/Id
 XCN0 vss nbias vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58        $ about 1.5 pF
-CWN nbias vss 40f                                                                                $ wire
 
 * WIDE PFET MIRROR
 * pw runs near weak inversion (0.25 uA per 2 um finger), so its outputs need only about 0.1 V.
@@ -25,7 +24,6 @@ CWN nbias vss 40f                                                               
 XMN1 pw nbias vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ 10 uA, same unit as the reference
 XMP0 pws pw vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=40 ad=23.2 as=23.2 pd=183.2 ps=183.2   $ 40 fingers at 0.25 uA
 XMPC0 pw pbias pws vdd sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=40 ad=23.2 as=23.2 pd=183.2 ps=183.2 $ gives the diode the outputs' Vsd
-CWP pw vss 40f                                                                                   $ wire
 
 * WIDE NFET LINE AND PBIAS
 * The pbias sink sees only 0.15 V at ss_cold (pbias diode Vsg 1.47 V), so it runs in weak inversion.
@@ -37,7 +35,6 @@ XMN2 nw nw vss vss sky130_fd_pr__nfet_01v8 W=40 L=2 nf=40 ad=11.6 as=11.6 pd=103
 XMN3 pbias nw vss vss sky130_fd_pr__nfet_01v8 W=160 L=2 nf=160 ad=46.4 as=46.4 pd=412.8 ps=412.8  $ 40 uA, L=2 to keep the nw line's gate load small
 XMP2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32    $ a quarter of each follower's source
 XCP0 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58         $ about 1.5 pF
-CWB pbias vss 40f                                                                                $ wire
 
 * G2 REPLICA
 * No cascode fits. XMP3 runs in weak inversion at the edge of saturation at ss_cold, where its
@@ -54,7 +51,6 @@ XCG3 vss g2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=
 XCG4 vss g2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCG5 vss g2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCG6 vss g2 vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-CWG g2 vss 60f                                                                                   $ wire
 
 * SOURCE FEED
 * Feeds X the 3.6 to 3.9 uA that the source's 200 kOhm draws, so R1 carries no DC and X sits on the
@@ -68,7 +64,6 @@ XMPC4 xq pbias xqs vdd sky130_fd_pr__pfet_01v8 W=180 L=0.5 nf=90 ad=52.2 as=52.2
 XMA3 xq xq vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ M1 finger
 XCQ1 vss xq vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58        $ 2.9 pF with XCQ2
 XCQ2 vss xq vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-CWQ xq vss 40f                                                                                   $ wire
 
 * POWER-DOWN CLAMPS
 * Minimum size: each only pulls an idle line to its rail.

@@ -154,3 +154,19 @@ The first CI run after the nbias unit moved to L=4 failed its faults check with 
 ## Network: a shorter matching shunt shorted x to cf1
 
 Halving the matching shunt for the long M1 fingers first shortened its 0.35 um units from 78.8 to 50 um. LVS of the network then reported x and cf1 shorted: the shunt column stands on the floor of the layout, its top end came down below the cf1 and cf2 lines, and the metal2 riser that takes x from the shunt's top crossed them. A try with 0.69 um units at the old length failed DRC (li and metal1 spacing along the column), because the layout script's pad sizes are those of the 0.35 um and 1.41 um cells only. layout/network.tcl now lifts a short shunt column so that its top end sits 2 um above the cf2 line; units from 40 to 78.8 um pass DRC and LVS, and the shunt uses 40 um units.
+
+## Bias layout: diode rows lost their drain tracks
+
+The first LVS of the bias layout found 72 nets against the schematic's 18. In a row where one net is both a gate and a source or drain (the nw and nbias diodes), layout/bias.tcl kept only that net's gate track, so the drain stubs ended on via pads with no metal2 under them, and DRC flagged those vias as well. Every row now draws its source and drain tracks and its gate tracks separately.
+
+## Bias layout: latch-up distance on the MOS capacitors
+
+Magic's LU.2 and LU.3 rules failed on the 20 um wide MOS capacitors, whose lower diffusion lay more than 15 um from the tap line above their row. Every row now also has a tap line under its cells. It carries no metal1, because the source and drain stubs cross it, and a metal1 spine at the row's left end joins it to the upper tap line.
+
+## Bias layout: the lower tap line crossed the deep n-well
+
+With the lower tap lines added, LVS reported vdd and vss shorted through the substrate, and DRC gave nwell, tap and contact errors in the replica row. That row's lower tap line ran through the n-well ring of XMA1's deep n-well. The replica row has no lower tap line, and its cells are within 15 um of its upper one.
+
+## Bias layout: tap line too close to the reference resistor
+
+The lower tap line sat 0.37 um from XRL's poly, against the 0.48 um that poly.9 asks of a poly resistor. The lower tap lines now sit 0.9 um below the cells instead of 0.7 um. Two smaller misses were fixed in the same pass: the mcon of the deep n-well's vdd tie lacked 0.06 um of metal1 at its end, and the n-well covered the top n-tap line by 0.15 um instead of 0.18 um.
