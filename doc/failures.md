@@ -162,3 +162,19 @@ The first follower_core layout failed DRC on metal1 area (m1.6 in KLayout's deck
 ## Follower layout: via1 wider than the strips it sits on
 
 Magic's deck also gave over 1000 marks of 'Metal1 overlap of Via1 < 0.03um in one direction' (via.5a) at the corners of every strip via and every gate strap via. A 0.26 um via1 sat on the kit's 0.23 um source and drain strips and on 0.23 um gate bars, so no direction had 0.03 um of metal1 over its full width. Each strip via now has its own 0.26 by 0.32 um metal1 pad, gate bars are 0.26 um tall and reach 0.05 um past their vias, and a stack that starts on metal1 gets a 0.3 by 0.6 um pad. KLayout's deck had not flagged these.
+
+## Bias layout: diode rows lost their drain tracks
+
+The first LVS of the bias layout found 72 nets against the schematic's 18. In a row where one net is both a gate and a source or drain (the nw and nbias diodes), layout/bias.tcl kept only that net's gate track, so the drain stubs ended on via pads with no metal2 under them, and DRC flagged those vias as well. Every row now draws its source and drain tracks and its gate tracks separately.
+
+## Bias layout: latch-up distance on the MOS capacitors
+
+Magic's LU.2 and LU.3 rules failed on the 20 um wide MOS capacitors, whose lower diffusion lay more than 15 um from the tap line above their row. Every row now also has a tap line under its cells. It carries no metal1, because the source and drain stubs cross it, and a metal1 spine at the row's left end joins it to the upper tap line.
+
+## Bias layout: the lower tap line crossed the deep n-well
+
+With the lower tap lines added, LVS reported vdd and vss shorted through the substrate, and DRC gave nwell, tap and contact errors in the replica row. That row's lower tap line ran through the n-well ring of XMA1's deep n-well. The replica row has no lower tap line, and its cells are within 15 um of its upper one.
+
+## Bias layout: tap line too close to the reference resistor
+
+The lower tap line sat 0.37 um from XRL's poly, against the 0.48 um that poly.9 asks of a poly resistor. The lower tap lines now sit 0.9 um below the cells instead of 0.7 um. Two smaller misses were fixed in the same pass: the mcon of the deep n-well's vdd tie lacked 0.06 um of metal1 at its end, and the n-well covered the top n-tap line by 0.15 um instead of 0.18 um.
