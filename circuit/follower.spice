@@ -2,7 +2,7 @@
 * strips for even nf, (nf+1)/2 of each for odd nf, perimeter 2*(W/nf + 0.29) per strip.
 
 * The loop is split between drive (regulating amplifier output) and gate (cascode gate) so that a
-* stability bench can insert its probe there. follower ties the two together.
+* stability bench can insert its probe there. Every other instance ties the two together.
 .subckt follower_core in out hold pd nbias pbias vdd vss drive gate
 
 * REGULATING AMPLIFIER
@@ -70,7 +70,3 @@ Xminvn holdb hold vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=
 Xmclamp in pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends follower_core
-
-.subckt follower in out hold pd nbias pbias vdd vss
-Xcore in out hold pd nbias pbias vdd vss gate gate follower_core
-.ends follower

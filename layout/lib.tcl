@@ -132,6 +132,7 @@ proc generate {generator args} {
 # Opens the cell, sources its floorplan and writes build/gds/CELL.gds; any error exits non-zero,
 # so a failed step fails the build.
 proc draw_cell {cell body} {
+    set script [file tail [info script]]
     drc off
     crashbackups stop
     file delete -force build/gds/$cell.gds
@@ -141,7 +142,7 @@ proc draw_cell {cell body} {
     units internal
     snap internal
     if {[catch {uplevel #0 $body} problem]} {
-        puts stderr "layout/$cell.tcl: $problem"
+        puts stderr "layout/$script: $problem"
         exit 1
     }
     load $cell -silent

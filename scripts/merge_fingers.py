@@ -16,6 +16,17 @@ from pathlib import Path
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 SIZES = ("w", "l", "ad", "as", "pd", "ps")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+
+
+def number(text):
+    """A SPICE number with its scale suffix (1.02172k is 1021.72)."""
+    match = NUMBER.fullmatch(text)
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    value, suffix = match.groups()
+    return float(value) * SCALE.get((suffix or "").lower(), 1.0)
 
 
 def parse_device(line):
@@ -30,7 +41,7 @@ def parse_device(line):
     extra = set(params) - set(SIZES)
     if extra or any(key not in params for key in ("w", "l")):
         raise ValueError(f"unexpected MOS parameters in: {line}")
-    values = {key: float(params.get(key, 0)) for key in SIZES}
+    values = {key: number(params.get(key, "0")) for key in SIZES}
     drain, gate, source, body = tokens[1:5]
     return tokens[0], drain, gate, source, body, tokens[5], values
 

@@ -64,3 +64,11 @@ def test_unknown_device_parameter_fails(tmp_path):
     garbled.write_text(CASE.read_text().replace("w=4 l=0.6\nX1", "w=4 l=0.6 sa=0.2\nX1"))
     with pytest.raises(ValueError):
         merge_fingers.main(str(garbled), str(tmp_path / "out.spice"))
+
+
+def test_scale_suffixes():
+    assert merge_fingers.number("1.02172k") == pytest.approx(1021.72)
+    assert merge_fingers.number("2.5meg") == pytest.approx(2.5e6)
+    assert merge_fingers.number("0.58") == 0.58
+    with pytest.raises(ValueError):
+        merge_fingers.number("4um2")
