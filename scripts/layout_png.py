@@ -1,4 +1,5 @@
-"""Render the drawn core to doc/core_layout.png and the amplifier alone to doc/amp_layout.png."""
+"""Render the drawn core to doc/core_layout.png, the amplifier alone to doc/amp_layout.png, and the
+follower and the bias block to doc/follower_layout.png and doc/bias_layout.png."""
 
 import os
 import sys
@@ -10,7 +11,12 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LAYERS = PDK_ROOT / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-PICTURES = {"core_layout": (["network", "amp"], 1400, 420), "amp_layout": (["amp"], 900, 340)}
+PICTURES = {
+    "core_layout": (["network", "amp"], 1400, 420),
+    "amp_layout": (["amp"], 900, 340),
+    "follower_layout": (["follower_core"], 700, 640),
+    "bias_layout": (["bias"], 400, 1000),
+}
 
 def render(cells, width, height, output):
     # ONE LAYOUT, CELLS SIDE BY SIDE
