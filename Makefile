@@ -58,18 +58,28 @@ circuit/sequencer.spice: build/rtl/sequencer_syn.v scripts/sequencer_spice.py
 	$(PYTHON) scripts/sequencer_spice.py
 
 # TESTS AND SIGN-OFF
+# The four drawn blocks' own configurations run side by side (each is a few ngspice runs on one
+# thread, DRC and LVS), then the whole circuit. A run whose status file is missing fails.
+BLOCK_CONFIGS := amp network follower bias
+
 check: all
 	$(PYTHON) -m pytest -q tests
-	@status=0; for config in signoff/amp.toml signoff/network.toml $(CONFIG); do \
-		signoff run $$config || status=1; done; \
-		echo "signoff/pending:"; cat signoff/pending; exit $$status
+	@mkdir -p build/check; rm -f build/check/*.rc; status=0; \
+	for name in $(BLOCK_CONFIGS); do \
+		( signoff run signoff/$$name.toml > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.rc ) & \
+	done; wait; \
+	for name in $(BLOCK_CONFIGS); do \
+		echo "== signoff run signoff/$$name.toml"; cat build/check/$$name.log; \
+		[ "$$(cat build/check/$$name.rc 2>/dev/null)" = 0 ] || { echo "signoff run signoff/$$name.toml failed"; status=1; }; \
+	done; \
+	echo "== signoff run $(CONFIG)"; signoff run $(CONFIG) || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run signoff/amp.toml
-	signoff run signoff/network.toml
+	@for name in $(BLOCK_CONFIGS); do signoff run signoff/$$name.toml || exit 1; done
 	signoff run $(CONFIG)
 
 # WHOLE CIRCUIT AT ONE CORNER

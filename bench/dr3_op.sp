@@ -48,8 +48,8 @@ echo "iap1_ua = $&iap1_ua"
 echo "iap2_ua = $&iap2_ua"
 
 * FOLLOWER 1: CASCODE GATE, WHICH IS ALSO ITS AMPLIFIER'S OUTPUT, AND THE PULL-UP
-let cascode_gate_v = v(xfollower1.gate)
-let pullup_vsd_mv = (v(vdd) - v(xfollower1.gate))*1e3
+let cascode_gate_v = v(gate1)
+let pullup_vsd_mv = (v(vdd) - v(gate1))*1e3
 let pullup_vdsat_mv = abs(@m.xfollower1.xmload.msky130_fd_pr__pfet_01v8[vdsat])*1e3
 echo "cascode_gate_v = $&cascode_gate_v"
 echo "pullup_vsd_mv = $&pullup_vsd_mv"

@@ -10,6 +10,7 @@ netlists (DR-18 to DR-22).
 A review of the landed macro against distortion, noise and supply rejection, and a reading of its distortion analysis
 by a reviewer with the plan alone, added DR-23 to DR-27; the changes that followed are sizing only, with no change of
 topology.
+The plan to draw the followers and the bias block was read against the landed project, which added DR-28 to DR-31.
 The table keeps each fault that held, its fix and what covers it now.
 Every case now has a test or a run; the figures quoted are from the runs named.
 
@@ -157,4 +158,23 @@ Every case now has a test or a run; the figures quoted are from the runs named.
      - low
      - None in the circuit: it is M1's signal current. The power bench prints it (idd_f0_ua, 337 uA peak at tt), and the datasheet gives it with the supply rejection table.
      - ``power``; doc/datasheet.md.
-
+   * - DR-28
+     - Drawing the bias block switches off a planted fault. The reference-open fault patched circuit/bias.spice, which no bench simulates once bias has its layout key, so startup reads its usual 1.6 to 2.9 us and the faults check fails.
+     - medium
+     - The same slip is made in layout/bias.tcl (the strap from XRL stops 1 um short of the nbias track and loses its via), the fault's build step rebuilds build/gds/bias.gds, and LVS in signoff/bias.toml catches it. hold tied high and the X wire estimate still patch circuits that the whole circuit simulates.
+     - ``signoff run signoff/bias.toml`` (faults, LVS); ``signoff run signoff/impart_shift.toml`` (faults on wake and model_f0).
+   * - DR-29
+     - A listed parent hides the drawn follower. With follower (the wrapper that joins drive and gate) in the cell lists, it keeps its schematic child, so the model's block benches would see schematic followers while the ac, tran and noise benches see extracted ones.
+     - medium
+     - The wrapper is gone. Every deck (the follower block bench with its held and power-down copies, bench/model/follower.cir, the shifter) instantiates follower_core with drive and gate on one net, and follower_core alone is listed. Only the in-circuit stability bench keeps the two pins apart, to break the loop inside the extracted cell.
+     - ``follower_block`` and ``stab`` at every corner; ``model`` (model_f0).
+   * - DR-30
+     - Per-finger extraction breaks the CI budget. Magic extracts each finger as a device: the bias block is 671 fingers and each follower 91, so the startup and wake benches would grow from about 940 to about 2,400 devices, startup to about 1,000 s and the faults check past 30 minutes.
+     - high
+     - The whole-circuit benches simulate follower_core and bias from the project's merged extraction (scripts/merge_fingers.py, through the ``extracted`` key): parallel fingers on the same nets become one device with nf fingers and their diffusion summed, 36 devices for the bias block and 22 for a follower, as the schematics write them. The amplifier and the network stay per-finger (doc/failures.md gives why). The bias fault is caught by LVS in 5 s rather than by startup.
+     - ``make merged`` (device counts); tests/test_merge_fingers.py; the CI run's time.
+   * - DR-31
+     - C1 and C2 are each in common centroid but in two arrays some 300 um apart, so a gradient across the macro reaches their ratio, which sets the outputs' match; the kit's mismatch models carry no gradient.
+     - low
+     - Bounded rather than redrawn: a linear gradient of 0.1 % per 100 um in the worst direction changes C1/C2 by 0.317 %, which moves the mismatch row by at most 0.014 dB and the split by at most 0.091 deg; the datasheet adds the bound to the transistors' figures (Gradient between C1 and C2).
+     - ``make gradient`` (records/model/gradient.csv); tests/test_model.py.

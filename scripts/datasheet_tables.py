@@ -17,12 +17,12 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 # Where each bench's figures come from, in the run that made them
 SOURCES = {
-    "ac": "transistors, extracted core", "match": "transistors, extracted core",
-    "tran": "transistors, extracted core", "power": "transistors, extracted core",
-    "pd": "transistors, extracted core", "wake": "transistors, extracted core",
-    "noise": "transistors, extracted core", "stab": "transistors, extracted core",
-    "startup": "transistors, extracted core", "psrr": "transistors, extracted core",
-    "model": "model from block benches (extracted core), against transistors",
+    "ac": "transistors, extracted blocks", "match": "transistors, extracted blocks",
+    "tran": "transistors, extracted blocks", "power": "transistors, extracted blocks",
+    "pd": "transistors, extracted blocks", "wake": "transistors, extracted blocks",
+    "noise": "transistors, extracted blocks", "stab": "transistors, extracted blocks",
+    "startup": "transistors, extracted blocks", "psrr": "transistors, extracted blocks",
+    "model": "model from block benches (extracted blocks), against transistors",
     "seq": "RTL and gate netlist in Icarus",
     "flow": "routed sky130_fd_sc_hd layout (OpenROAD)",
 }

@@ -6,8 +6,9 @@ Iap2 lags the input by 90 degrees at f0 = 1.32 MHz, and both outputs keep the sa
 The all-pass is the current-mode section on a two-NMOS inverting amplifier of Yuce et al., "Realization of first-order current-mode filters with low number of MOS transistors" (section 2), with R2 = beta R1 and C1 = beta C2.
 Regulated-cascode current followers deliver both outputs, a 4-bit MIM bank in C1 and C2 trims f0, and a wake-up sequencer on sky130_fd_sc_hd enables the bias, holds the outputs and raises READY on a fixed count.
 
-The amplifier pair and the R1, R2, C1, C2 network with its trim banks are drawn in Magic and extracted.
-Every transistor figure below comes from the whole circuit with that extracted core in place; the followers, the bias block and the sequencer are simulated from their schematics with estimated junctions and wire loads.
+Every analog block is drawn in Magic and extracted: the amplifier pair, the R1, R2, C1, C2 network with its trim banks, the follower (follower_core, one cell for both outputs) and the bias generator.
+Every transistor figure below comes from the whole circuit with those four extracted cells in place, the amplifier and the network finger by finger, the follower and the bias block with parallel fingers merged into one device each (scripts/merge_fingers.py).
+The sequencer is simulated from its gate netlist, and the wiring between the blocks keeps its estimated loads until the macro is assembled.
 
 ## Pins
 
@@ -349,7 +350,21 @@ A planted logic fault (tests/faults/sequencer_hold_late.patch) releases hold one
 
 ![Drawn core: network (left) and amplifier (right)](core_layout.png)
 
-The network takes 537 by 127 um and the amplifier 60.7 by 10.5 um; both are DRC clean and match their schematics in LVS (signoff/network.toml and signoff/amp.toml).
+| follower_core | bias |
+|---|---|
+| ![follower_core](follower_layout.png) | ![bias](bias_layout.png) |
+
+| Cell | Size | Area | Configuration |
+|---|---|---|---|
+| network | 536.8 x 126.8 um | 68,081 um2 | signoff/network.toml |
+| amp | 60.7 x 10.5 um | 635 um2 | signoff/amp.toml |
+| follower_core | 157.3 x 143.0 um | 22,499 um2 | signoff/follower.toml |
+| bias | 104.4 x 384.8 um | 40,175 um2 | signoff/bias.toml |
+
+Every cell is DRC clean in KLayout's deck and Magic's full rules and matches its schematic in LVS, in its own configuration.
+The current sources of the follower are unit fingers with dummies at both ends, and its cascode and hold switches sit in isolated p-wells over deep n-well.
+In the bias block the pw mirror (with the g2, feed and xq sources), its cascodes and the nw mirror are interdigitated unit fingers in common centroid with dummies at every row end, the reference diode XMN0 stands beside its one-finger copy XMN1 between dummies, and the g2 replica's M2 fingers sit in their own p-well over deep n-well as M2 does in the amplifier.
+The areas are those printed by the CI run named in the performance table.
 
 ## Sources of the figures
 

@@ -178,3 +178,15 @@ With the lower tap lines added, LVS reported vdd and vss shorted through the sub
 ## Bias layout: tap line too close to the reference resistor
 
 The lower tap line sat 0.37 um from XRL's poly, against the 0.48 um that poly.9 asks of a poly resistor. The lower tap lines now sit 0.9 um below the cells instead of 0.7 um. Two smaller misses were fixed in the same pass: the mcon of the deep n-well's vdd tie lacked 0.06 um of metal1 at its end, and the n-well covered the top n-tap line by 0.15 um instead of 0.18 um.
+
+## Merged extraction: a scaled number in Magic's netlist
+
+The first merge of the extracted bias block stopped with a Python error: Magic writes some diffusion areas and perimeters with a SPICE scale suffix (`ad=1.02172k`, in its internal units), and scripts/merge_fingers.py read every size with `float`. It now reads a number with its suffix (t, g, meg, k, m, u, n, p, f) and fails with the token's text on anything else; tests/test_merge_fingers.py holds a suffixed line.
+
+## Merged extraction: one device of nf fingers is not nf devices at ss
+
+The sky130 models add a corner term to the threshold that scales with the device's total width, so one device of nf fingers and total width nf W does not draw what nf devices of width W draw at the ss corners. On the amplifier at ss_cold M1 drew 511.7 uA merged against 502.1 uA as extracted, and the second pole read 55.22 against 54.58 MHz (`signoff sim signoff/amp.toml` on a merged and on the per-finger netlist, an experiment not kept). The schematics of the follower and the bias block write their devices as the merger writes them (one instance with nf and the total width), so their merged extractions keep the schematics' convention; the amplifier and the network stay per-finger, as they were signed off.
+
+## Supply rejection fell when the follower and the bias block were drawn
+
+With follower_core and bias extracted, the psrr bench at tt read 10.48 / 11.06 uA/V on Iap1 / Iap2 at 1.32 MHz, against 4.28 / 6.06 uA/V with the same circuit's schematics of both (`signoff sim signoff/impart_shift.toml psrr --corner tt`, and the same bench with each block's layout key removed in an experiment configuration, not kept). Each drawn block alone took it to 7.36 / 10.91 (follower) and 7.61 / 6.46 (bias). The cause is the capacitance of the drawn bias and filter lines to the supplies, which the schematics' estimates did not carry: in the merged follower pbf has 74 fF to vdd and 22 fF to vss, nbf 61 fF to vss and 27 fF to vdd, and the follower's input d 23 fF to pbf. The shares add with their phases: removing the 27 fF from nbf to vdd alone made 1.32 MHz worse (9.69 / 12.77 uA/V). No change was made to the design; the rows psrr_ap1 and psrr_ap2 are the project's own stretch aim and stay in signoff/pending with the figures of the CI run. Shielding the filtered lines from vdd with a vss-tied layer, or a cascode on Msource (the section above), are the next things to try.
