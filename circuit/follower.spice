@@ -29,6 +29,7 @@ Xmc d gate in in sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=12 ad=17.4 as=20.3 pd=1
 * switches settle the lines while hold is high. The nbias switch has little overdrive at ss_cold,
 * so its filter must also settle on its own within a few hundred nanoseconds. The pbias cap is
 * large against Msource's gate-drain overlap, which kicks pbf when the output switch closes.
+* The pbias bypass takes the late release below as its gate.
 Xrnbn0 nbias nbf vss sky130_fd_pr__res_high_po_0p35 l=102
 Xcn0 vss nbf vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xcn1 vss nbf vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -42,7 +43,7 @@ Xcp0 vdd pbf vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps
 Xcp1 vdd pbf vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xcp2 vdd pbf vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xcp3 vdd pbf vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xbp pbias hold pbf vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nfet, since pbias sits at 0.16 V at ss_cold
+Xbp pbias late pbf vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nfet, since pbias sits at 0.16 V at ss_cold
 * Half-size dummies on holdb take back the charge that the bypass switches inject at hold release,
 * which the filters would otherwise hold for several microseconds.
 Xdn nbf holdb nbf nbf sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -59,9 +60,18 @@ Xmout d holdb out out sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1
 Xmdump d hold dump dump sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 Xmdiode dump dump vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; copy of the output load
 
+* LATE BYPASS RELEASE
+* The pbias line is still some 2 mV from its final value when hold falls, and pbf would keep that
+* error for the filter's 3.2 us. The pbias bypass therefore opens about 0.5 us after hold, when a
+* 2 uA copy of nbias has pulled its gate down through one filter-cap unit, still well before ready.
+Xdlyp late holdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdlyn late holdb late_sink vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdlys late_sink nbias vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.21 nbias units
+Xcdly vss late vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 * HOLD INVERTER
-* Minimum size: it drives only the gates of the output, dump and dummy switches, and hold changes
-* only at wake and at power-down.
+* Minimum size: it drives only the gates of the output, dump and dummy switches and the late
+* release, and hold changes only at wake and at power-down.
 Xminvp holdb hold vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xminvn holdb hold vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

@@ -385,6 +385,20 @@ proc jumper {xa xb y} {
 # CHANNELS AND RISERS
 # Tracks are stacked above the row's top, one per net; a net that also leaves the row runs on
 # to its riser, drawn once every row is known.
+# Tracks and risers go in this order, so that the filtered lines lie beside the supply that their
+# devices' sources sit on and away from hold and holdb. A hold edge coupled into pbf settles
+# with the filter's 3.2 us and held the outputs 3% low after the wake-up.
+set NET_ORDER {hold holdb late late_sink dump pd out in d drive gate comp pload pbias nbias nbf vss vdd pbf}
+
+proc ordered {nets} {
+    global NET_ORDER
+    set known [lsort -command {apply {{a b} {
+        global NET_ORDER
+        expr {[lsearch $NET_ORDER $a] - [lsearch $NET_ORDER $b]}
+    }}} [lmap net $nets {expr {$net in $NET_ORDER ? $net : [continue]}}]]
+    return [concat [lmap net $nets {expr {$net in $NET_ORDER ? [continue] : $net}}] $known]
+}
+
 proc channel {base} {
     global links row tracks
     set nets {}
@@ -393,6 +407,7 @@ proc channel {base} {
             lappend nets [lindex $link 0]
         }
     }
+    set nets [ordered $nets]
     set k 0
     foreach net $nets {
         set y [expr {$base + 0.5 + $k}]
@@ -433,7 +448,7 @@ proc riser_nets {ports external} {
             lappend result $net
         }
     }
-    return $result
+    return [ordered $result]
 }
 
 proc draw_tracks {riser} {
@@ -487,7 +502,7 @@ draw_cell follower_core {
         [part $sink [chain [fingers Xmsink] [fingers Xmpsink]] nbf] \
         [dummy $sink vss right]] 0 0]
     set misc {}
-    foreach name {Xmdiode Xmclamp Xminvn Xbp Xdp} {
+    foreach name {Xmdiode Xmclamp Xminvn Xbp Xdp Xdlyn Xdlys Xcdly} {
         lappend misc [part [unit $name] [fingers $name] [gate_of $name]]
     }
     set box [group psub $misc [expr {[lindex $box 2] + 2.0}] 0]
@@ -520,8 +535,9 @@ draw_cell follower_core {
         [part $source [fingers Xmsource] [gate_of Xmsource]] \
         [dummy $source vdd right]] 0 $y]
     set top_c [lindex $box 3]
-    set box [group nwell [list [part [unit Xminvp] [fingers Xminvp] [gate_of Xminvp]]] \
-        [expr {[lindex $box 2] + 2.0}] $y]
+    set box [group nwell [list \
+        [part [unit Xminvp] [fingers Xminvp] [gate_of Xminvp]] \
+        [part [unit Xdlyp] [fingers Xdlyp] [gate_of Xdlyp]]] [expr {[lindex $box 2] + 2.0}] $y]
     set box [group nwell [list \
         [dummy $load vdd left] \
         [part $load [chain [fingers Xmload $load_half] [fingers Xmpdiode] [fingers Xmload $load_half]] pload] \

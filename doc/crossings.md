@@ -7,23 +7,23 @@ holds a fixed 10 pF on the follower input, so its phase margin is a bound; the s
 
 | Crossing | trim_code | f0_error_pct | span_ratio | ripple_ap1_db | ripple_ap2_db | split_dev_deg |
 |---|---|---|---|---|---|---|
-| ss_hot_rc_high | 1 | 1.7473 | 1.976 | -0.093193 | 0.16882 | 1.4028 |
-| ss_hot_rc_low | 12 | -0.20561 | 1.923 | 0.10419 | -0.075736 | 0.69739 |
-| ss_cold_rc_low | 13 | 1.2206 | 1.9273 | -0.063481 | -0.085723 | 0.45653 |
-| ff_cold_rc_low | 13 | 0.68947 | 1.9395 | 0.034946 | 0.029255 | 0.22658 |
-| ff_cold_rc_high | 2 | 0.35174 | 1.9913 | -0.14839 | 0.2235 | 0.93632 |
-| ff_hot_low_supply | 12 | -1.7167 | 1.9323 | 0.07856 | -0.079978 | 0.56841 |
+| ss_hot_rc_high | 1 | 0.96205 | 1.9685 | -0.15466 | 0.11201 | 1.4596 |
+| ss_hot_rc_low | 12 | -0.89879 | 1.913 | 0.055401 | -0.12159 | 0.75751 |
+| ss_cold_rc_low | 13 | 0.56424 | 1.9177 | -0.10822 | -0.12993 | 0.5265 |
+| ff_cold_rc_low | 13 | 0.11386 | 1.9305 | -0.031126 | -0.046825 | 0.29145 |
+| ff_cold_rc_high | 2 | -0.28644 | 1.9849 | -0.20348 | 0.17294 | 1.0011 |
+| ff_hot_low_supply | 11 | 1.2024 | 1.9223 | 0.012705 | -0.1121 | 0.70039 |
 
 ## stab
 
 | Crossing | pm_cf1_deg | pm_cf2_deg | unity_cf1_hz | unity_cf2_hz |
 |---|---|---|---|---|
-| ss_hot_rc_high | 55.413 | 79.73 | 1.2121e+08 | 4.2398e+07 |
-| ss_hot_rc_low | 61.47 | 74.366 | 1.1586e+08 | 4.3835e+07 |
-| ss_cold_rc_low | 72.403 | 78.663 | 1.1921e+08 | 4.2557e+07 |
-| ff_cold_rc_low | 56.533 | 73.869 | 1.5392e+08 | 5.8387e+07 |
-| ff_cold_rc_high | 51.848 | 77.791 | 1.5768e+08 | 5.6572e+07 |
-| ff_hot_low_supply | 64.546 | 73.768 | 1.1181e+08 | 4.0882e+07 |
+| ss_hot_rc_high | 61.116 | 75.877 | 9.7286e+07 | 3.397e+07 |
+| ss_hot_rc_low | 66.908 | 71.607 | 9.2397e+07 | 3.6063e+07 |
+| ss_cold_rc_low | 75.558 | 75.968 | 9.7406e+07 | 3.6809e+07 |
+| ff_cold_rc_low | 62.54 | 71.196 | 1.2233e+08 | 4.6906e+07 |
+| ff_cold_rc_high | 58.01 | 74.353 | 1.2595e+08 | 4.4291e+07 |
+| ff_hot_low_supply | 70.183 | 71.091 | 8.8286e+07 | 3.3542e+07 |
 
 ## amp_block
 
@@ -51,23 +51,23 @@ holds a fixed 10 pF on the follower input, so its phase margin is a bound; the s
 
 | Crossing | iout_ua | rin_5m_ohm | gain_db | pm_deg |
 |---|---|---|---|---|
-| ss_hot_rc_high | 98.7 | 51.937 | -0.086268 | 45.169 |
-| ss_hot_rc_low | 98.7 | 47.55 | -0.086446 | 45.848 |
-| ss_cold_rc_low | 98.329 | 56.293 | -0.1376 | 55.761 |
-| ff_cold_rc_low | 99.72 | 32.809 | -0.032752 | 45.76 |
-| ff_cold_rc_high | 99.72 | 36.044 | -0.032721 | 43.998 |
-| ff_hot_low_supply | 98.9 | 53.485 | -0.073776 | 48.295 |
+| ss_hot_rc_high | 98.7 | 63.972 | -0.13061 | 48.001 |
+| ss_hot_rc_low | 98.7 | 59.682 | -0.13188 | 48.078 |
+| ss_cold_rc_low | 98.329 | 64.353 | -0.21584 | 56.355 |
+| ff_cold_rc_low | 99.72 | 41.463 | -0.069096 | 48.878 |
+| ff_cold_rc_high | 99.72 | 44.633 | -0.068427 | 47.929 |
+| ff_hot_low_supply | 98.9 | 67.469 | -0.11523 | 50.599 |
 
 ## bias_block
 
 | Crossing | i_nbias_ua | i_pbias_ua | vg2_v | i_feed_ua | ivdd_ua | tsettle_g2_us |
 |---|---|---|---|---|---|---|
-| ss_hot_rc_high | 9.8484 | 9.0535 | 1.4218 | 3.69 | 98.396 | 1.7655 |
-| ss_hot_rc_low | 9.8487 | 9.0538 | 1.4218 | 3.6901 | 98.399 | 1.7654 |
-| ss_cold_rc_low | 9.8559 | 8.7187 | 1.5319 | 3.6561 | 96.075 | 1.6944 |
-| ff_cold_rc_low | 9.9213 | 10.224 | 1.4772 | 3.7229 | 105.3 | 1.5559 |
-| ff_cold_rc_high | 9.9209 | 10.224 | 1.4772 | 3.7228 | 105.29 | 1.556 |
-| ff_hot_low_supply | 9.8648 | 9.2868 | 1.3512 | 3.7061 | 99.702 | 1.6836 |
+| ss_hot_rc_high | 9.8484 | 9.0535 | 1.4218 | 3.69 | 98.396 | 1.7961 |
+| ss_hot_rc_low | 9.8487 | 9.0538 | 1.4218 | 3.6901 | 98.399 | 1.7959 |
+| ss_cold_rc_low | 9.8559 | 8.7187 | 1.5319 | 3.6561 | 96.075 | 1.7197 |
+| ff_cold_rc_low | 9.9213 | 10.224 | 1.4772 | 3.7229 | 105.3 | 1.5862 |
+| ff_cold_rc_high | 9.9209 | 10.224 | 1.4772 | 3.7228 | 105.29 | 1.5861 |
+| ff_hot_low_supply | 9.8648 | 9.2868 | 1.3512 | 3.7061 | 99.702 | 1.7156 |
 
 ## sequencer_block
 
@@ -82,4 +82,45 @@ holds a fixed 10 pF on the follower input, so its phase margin is a bound; the s
 
 ## Rows missed
 
-None: every ac and stability row is met at every crossing.
+- ss_hot_rc_high: row f0_trim, met: 0.962045 % (at least -5, at most 5) at ss_hot_rc_high
+- ss_hot_rc_high: row trim_span, met: 1.96852 (at least 1.5) at ss_hot_rc_high
+- ss_hot_rc_high: row ripple_ap1, met: -0.154661 dB (at least -0.5, at most 0.5) at ss_hot_rc_high
+- ss_hot_rc_high: row ripple_ap2, met: 0.112006 dB (at least -0.5, at most 0.5) at ss_hot_rc_high
+- ss_hot_rc_high: row split, met: 1.45965 deg (at least -3, at most 3) at ss_hot_rc_high
+- ss_hot_rc_low: row f0_trim, met: -0.898788 % (at least -5, at most 5) at ss_hot_rc_low
+- ss_hot_rc_low: row trim_span, met: 1.91297 (at least 1.5) at ss_hot_rc_low
+- ss_hot_rc_low: row ripple_ap1, met: 0.0554014 dB (at least -0.5, at most 0.5) at ss_hot_rc_low
+- ss_hot_rc_low: row ripple_ap2, met: -0.121595 dB (at least -0.5, at most 0.5) at ss_hot_rc_low
+- ss_hot_rc_low: row split, met: 0.757508 deg (at least -3, at most 3) at ss_hot_rc_low
+- ss_cold_rc_low: row f0_trim, met: 0.564242 % (at least -5, at most 5) at ss_cold_rc_low
+- ss_cold_rc_low: row trim_span, met: 1.91766 (at least 1.5) at ss_cold_rc_low
+- ss_cold_rc_low: row ripple_ap1, met: -0.108219 dB (at least -0.5, at most 0.5) at ss_cold_rc_low
+- ss_cold_rc_low: row ripple_ap2, met: -0.129931 dB (at least -0.5, at most 0.5) at ss_cold_rc_low
+- ss_cold_rc_low: row split, met: 0.526502 deg (at least -3, at most 3) at ss_cold_rc_low
+- ff_cold_rc_low: row f0_trim, met: 0.113864 % (at least -5, at most 5) at ff_cold_rc_low
+- ff_cold_rc_low: row trim_span, met: 1.93053 (at least 1.5) at ff_cold_rc_low
+- ff_cold_rc_low: row ripple_ap1, met: -0.0311261 dB (at least -0.5, at most 0.5) at ff_cold_rc_low
+- ff_cold_rc_low: row ripple_ap2, met: -0.0468252 dB (at least -0.5, at most 0.5) at ff_cold_rc_low
+- ff_cold_rc_low: row split, met: 0.291445 deg (at least -3, at most 3) at ff_cold_rc_low
+- ff_cold_rc_high: row f0_trim, met: -0.286439 % (at least -5, at most 5) at ff_cold_rc_high
+- ff_cold_rc_high: row trim_span, met: 1.98494 (at least 1.5) at ff_cold_rc_high
+- ff_cold_rc_high: row ripple_ap1, met: -0.203478 dB (at least -0.5, at most 0.5) at ff_cold_rc_high
+- ff_cold_rc_high: row ripple_ap2, met: 0.172941 dB (at least -0.5, at most 0.5) at ff_cold_rc_high
+- ff_cold_rc_high: row split, met: 1.0011 deg (at least -3, at most 3) at ff_cold_rc_high
+- ff_hot_low_supply: row f0_trim, met: 1.20242 % (at least -5, at most 5) at ff_hot_low_supply
+- ff_hot_low_supply: row trim_span, met: 1.92232 (at least 1.5) at ff_hot_low_supply
+- ff_hot_low_supply: row ripple_ap1, met: 0.0127052 dB (at least -0.5, at most 0.5) at ff_hot_low_supply
+- ff_hot_low_supply: row ripple_ap2, met: -0.112102 dB (at least -0.5, at most 0.5) at ff_hot_low_supply
+- ff_hot_low_supply: row split, met: 0.700389 deg (at least -3, at most 3) at ff_hot_low_supply
+- ss_hot_rc_high: row stability_cf1, met: 61.116 deg (at least 45) at ss_hot_rc_high
+- ss_hot_rc_high: row stability_cf2, met: 75.8768 deg (at least 45) at ss_hot_rc_high
+- ss_hot_rc_low: row stability_cf1, met: 66.9082 deg (at least 45) at ss_hot_rc_low
+- ss_hot_rc_low: row stability_cf2, met: 71.6074 deg (at least 45) at ss_hot_rc_low
+- ss_cold_rc_low: row stability_cf1, met: 75.5584 deg (at least 45) at ss_cold_rc_low
+- ss_cold_rc_low: row stability_cf2, met: 75.9682 deg (at least 45) at ss_cold_rc_low
+- ff_cold_rc_low: row stability_cf1, met: 62.5401 deg (at least 45) at ff_cold_rc_low
+- ff_cold_rc_low: row stability_cf2, met: 71.1963 deg (at least 45) at ff_cold_rc_low
+- ff_cold_rc_high: row stability_cf1, met: 58.0099 deg (at least 45) at ff_cold_rc_high
+- ff_cold_rc_high: row stability_cf2, met: 74.3528 deg (at least 45) at ff_cold_rc_high
+- ff_hot_low_supply: row stability_cf1, met: 70.1826 deg (at least 45) at ff_hot_low_supply
+- ff_hot_low_supply: row stability_cf2, met: 71.0913 deg (at least 45) at ff_hot_low_supply
