@@ -119,7 +119,7 @@ The input signal itself draws a supply current at f0, because M1's current follo
 | wake | digital in | asynchronous | high requests operation, low is power-down |
 | ready | digital out | | high once both outputs have settled |
 
-At hold release each output steps from its dump load to the pin, with a transient on the pins before ready rises: iap1 peaks at 183 uA at tt against a settled peak of 96 uA (`signoff sim ... wake --corner tt`, extracted core).
+At hold release each output steps from its dump load to the pin, with a transient on the pins before ready rises: iap1 peaks at 226 uA at tt against a settled peak of 97 uA (the wake run of `make plots` at commit d757ad3, four extracted blocks).
 
 ## Operation
 

@@ -32,7 +32,7 @@ While hold is high each follower's output goes to an internal dump load, and swi
 wake low or rst_n low clears the sequencer at once, without a clock edge, and the macro returns to power-down.
 
 The outputs are valid only once ready is high.
-At hold release each output steps from its dump load to its pin, with a transient before ready rises (iap1 peaks at 183 uA at tt against a settled peak of 96 uA, in the wake run of the plot below).
+At hold release each output steps from its dump load to its pin, with a transient before ready rises (iap1 peaks at 226 uA at tt against a settled peak of 97 uA, in the wake run of the plot below).
 Both outputs are within 0.5 dB and 3 degrees of settled 2.39 us after the wake rise at every corner, 0.21 us before ready.
 
 ![Wake-up at tt: input, both outputs and ready](wake.png)
@@ -96,8 +96,8 @@ Above 2.64 MHz the split error grows to about 4.4 degrees at 10 MHz at ff_hot, o
 
 ## Crossings
 
-Beyond the three corners, the ac and stability benches and each block's bench ran once at six crossings of the specification's ranges (slow devices at 85 C with high and with low R and C, slow devices at -40 C with low R and C, fast devices at -40 C with low and with high R and C, and fast devices at 85 C with 1.62 V), all with the extracted core.
-Every ac and stability row holds there: f0 within 1.75 % at codes 1 to 13, ripple within 0.23 dB, split within 1.41 deg, and phase margins of at least 51.8 deg on cf1 and 73.8 deg on cf2.
+Beyond the three corners, the ac and stability benches and each block's bench ran once at six crossings of the specification's ranges (slow devices at 85 C with high and with low R and C, slow devices at -40 C with low R and C, fast devices at -40 C with low and with high R and C, and fast devices at 85 C with 1.62 V), all with the four drawn blocks extracted.
+Every ac and stability row holds there: f0 within 1.27 % at codes 1 to 13, ripple within 0.21 dB, split within 1.47 deg, and phase margins of at least 57.8 deg on cf1 and 70.6 deg on cf2.
 The figures are in doc/crossings.md (`make crossings`).
 
 ## Trim
@@ -358,7 +358,7 @@ A planted logic fault (tests/faults/sequencer_hold_late.patch) releases hold one
 |---|---|---|---|
 | network | 536.8 x 126.8 um | 68,081 um2 | signoff/network.toml |
 | amp | 60.7 x 10.5 um | 635 um2 | signoff/amp.toml |
-| follower_core | 157.3 x 143.0 um | 22,499 um2 | signoff/follower.toml |
+| follower_core | 161.6 x 157.0 um | 25,377 um2 | signoff/follower.toml |
 | bias | 104.4 x 384.8 um | 40,175 um2 | signoff/bias.toml |
 
 Every cell is DRC clean in KLayout's deck and Magic's full rules and matches its schematic in LVS, in its own configuration.
