@@ -172,7 +172,7 @@ Every case now has a test or a run; the figures quoted are from the runs named.
      - Per-finger extraction breaks the CI budget. Magic extracts each finger as a device: the bias block is 671 fingers and each follower 95, so the startup and wake benches would grow from about 940 to about 2,400 devices, startup to about 1,000 s and the faults check past 30 minutes.
      - high
      - The whole-circuit benches simulate follower_core and bias from the project's merged extraction (scripts/merge_fingers.py, through the ``extracted`` key): parallel fingers on the same nets become one device with nf fingers and their diffusion summed, 36 devices for the bias block and 26 for a follower, as many as the schematics hold. The amplifier and the network stay per-finger (doc/failures.md gives why). The bias fault is caught by LVS in 5 s rather than by startup.
-     - ``make merged`` (device counts); tests/test_merge_fingers.py; the CI run's time.
+     - ``make merged`` (device counts); tests/test_merge_fingers.py; .ci/run on a clean clone of commit 7723b73, 13 min 50 s on 8 cores.
    * - DR-31
      - C1 and C2 are each in common centroid but in two arrays some 300 um apart, so a gradient across the macro reaches their ratio, which sets the outputs' match; the kit's mismatch models carry no gradient.
      - low

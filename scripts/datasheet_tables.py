@@ -18,10 +18,10 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 # Where each bench's figures come from, in the run that made them
 SOURCES = {
     "ac": "transistors, extracted blocks", "match": "transistors, extracted blocks",
-    "tran": "transistors, extracted blocks", "power": "transistors, extracted blocks",
-    "pd": "transistors, extracted blocks", "wake": "transistors, extracted blocks",
+    "tran": "transistors, extracted blocks", "power": "transistors, extracted blocks, sequencer netlist",
+    "pd": "transistors, extracted blocks, sequencer netlist", "wake": "transistors, extracted blocks, sequencer netlist",
     "noise": "transistors, extracted blocks", "stab": "transistors, extracted blocks",
-    "startup": "transistors, extracted blocks", "psrr": "transistors, extracted blocks",
+    "startup": "transistors, extracted blocks, sequencer netlist", "psrr": "transistors, extracted blocks",
     "model": "model from block benches (extracted blocks), against transistors",
     "seq": "RTL and gate netlist in Icarus",
     "flow": "routed sky130_fd_sc_hd layout (OpenROAD)",

@@ -189,11 +189,11 @@ The sky130 models add a corner term to the threshold that scales with the device
 
 ## Supply rejection fell when the follower and the bias block were drawn
 
-With follower_core and bias extracted, the psrr bench at tt read 10.48 / 11.06 uA/V on Iap1 / Iap2 at 1.32 MHz, against 4.28 / 6.06 uA/V with the same circuit's schematics of both (`signoff sim signoff/impart_shift.toml psrr --corner tt`, and the same bench with each block's layout key removed in an experiment configuration, not kept). Each drawn block alone took it to 7.36 / 10.91 (follower) and 7.61 / 6.46 (bias). The cause is the capacitance of the drawn bias and filter lines to the supplies, which the schematics' estimates did not carry: in the merged follower pbf has 74 fF to vdd and 22 fF to vss, nbf 61 fF to vss and 27 fF to vdd, and the follower's input d 23 fF to pbf. The shares add with their phases: removing the 27 fF from nbf to vdd alone made 1.32 MHz worse (9.69 / 12.77 uA/V). No change was made to the design; the rows psrr_ap1 and psrr_ap2 are the project's own stretch aim and stay in signoff/pending with the figures of the CI run. Shielding the filtered lines from vdd with a vss-tied layer, or a cascode on Msource (the section above), are the next things to try.
+With follower_core and bias extracted, the psrr bench at tt read 10.48 / 11.06 uA/V on Iap1 / Iap2 at 1.32 MHz, against 4.28 / 6.06 uA/V with the same circuit's schematics of both (`signoff sim signoff/impart_shift.toml psrr --corner tt`, and the same bench with each block's layout key removed in an experiment configuration, not kept). Each drawn block alone took it to 7.36 / 10.91 (follower) and 7.61 / 6.46 (bias). The cause is the capacitance of the drawn bias and filter lines to the supplies, which the schematics' estimates did not carry: in the merged follower pbf has 74 fF to vdd and 22 fF to vss, nbf 61 fF to vss and 27 fF to vdd, and the follower's input d 23 fF to pbf. The shares add with their phases: removing the 27 fF from nbf to vdd alone made 1.32 MHz worse (9.69 / 12.77 uA/V). The follower's new routing order and its late bypass release (see the start-up failure below) left these at 11.57 / 11.57 uA/V at tt, 17.34 / 19.94 at ss_cold and 11.82 / 11.32 at ff_hot in the CI run of commit 7723b73. No other change was made for it; the rows psrr_ap1 and psrr_ap2 are the project's own stretch aim and stay in signoff/pending with the figures of the CI run. Shielding the filtered lines from vdd with a vss-tied layer, or a cascode on Msource (the section above), are the next things to try.
 
 ## Start-up missed at ff_hot with the drawn follower
 
 With follower_core and the bias block extracted, the startup bench read 6.38 us at tt (`signoff sim signoff/impart_shift.toml startup --corner tt`) and, after the first fix below, 4.66 us at tt and 5.72 us at ff_hot against 5 us; the schematics had given 1.64 and 3.48 us. Both outputs came up 1.5 to 3% low at hold release and crept to their final value with a 3.3 us time constant, the pbias filter's. A probe deck (the startup bench with the bias lines saved, not kept) showed why. The nbias line charges the followers' nbf caps from the 10 uA reference alone and is still 1.3 mV low when hold falls, so pbias is still 2.3 mV high (1.4 mV with the schematics), and pbf keeps that error for 3.2 us once its bypass opens. The schematic was already marginal: 0.5% low at hold release at tt.
 
 1. The follower's metal4 tracks and metal3 risers were reordered so that pbf and nbf lie beside the supplies and away from hold and holdb. The holdb riser had run beside pbf for the cell's height, 16.7 fF against 8.2 fF from hold, which kicked pbf by 2.4 mV at hold release. That gave 4.66 us at tt, but 5.72 us at ff_hot.
-2. The pbias bypass now opens about 0.5 us after hold. Its gate is pulled down by a 2 uA copy of nbias through one filter-cap unit, and is pulled up at once by hold. pbf then follows pbias until pbias has settled, and the bypass is open well before ready. startup reads 1.75, 1.65 and 1.79 us at tt, ss_cold and ff_hot. The late gate was first drawn beside the nbf caps and had 9.1 fF to nbf; it now sits in the switch row with 1.7 fF or less to nbf and pbf.
+2. The pbias bypass now opens about 0.5 us after hold. Its gate is pulled down by a 2 uA copy of nbias through one filter-cap unit, and is pulled up at once by hold. pbf then follows pbias until pbias has settled, and the bypass is open well before ready. startup reads 1.76, 1.65 and 1.80 us at tt, ss_cold and ff_hot in the CI run of commit 7723b73. The late gate was first drawn beside the nbf caps and had 9.1 fF to nbf; it now sits in the switch row with 1.7 fF or less to nbf and pbf.
