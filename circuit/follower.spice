@@ -64,10 +64,10 @@ Xmdiode dump dump vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd
 * The pbias line is still some 2 mV from its final value when hold falls, and pbf would keep that
 * error for the filter's 3.2 us. The pbias bypass therefore opens about 0.5 us after hold, when a
 * 2 uA copy of nbias has pulled its gate down through one filter-cap unit, still well before ready.
-Xdlyp late holdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdlyn late holdb late_sink vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdlys late_sink nbias vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.21 nbias units
-Xcdly vss late vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xdlyp late holdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum: closes the bypass within tens of ns at hold
+Xdlyn late holdb late_sink vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum: a switch in series with the limiter
+Xdlys late_sink nbias vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.21 nbias units, about 2 uA, so the delay follows the reference
+Xcdly vss late vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; one filter-cap unit, about 1.5 pF: 2 uA takes it down 0.7 V in 0.5 us
 
 * HOLD INVERTER
 * Minimum size: it drives only the gates of the output, dump and dummy switches and the late

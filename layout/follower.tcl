@@ -300,18 +300,9 @@ proc group {kind parts x0 y0} {
     return [list $x0 $y0 [expr {$r2 + $skirt}] [expr {$s2 + $skirt}]]
 }
 
-# Deep n-well pocket with its p-well edge at x1 y1 x2 y2: n-well collar, vdd tap ring in the
-# collar, vss tap ring outside it.
+# Deep n-well pocket with its p-well edge at x1 y1 x2 y2, its rings linked to vdd and vss.
 proc isolated_well {x1 y1 x2 y2} {
-    rect pwell $x1 $y1 $x2 $y2
-    rect dnwell [expr {$x1 - 1.5}] [expr {$y1 - 1.5}] [expr {$x2 + 1.5}] [expr {$y2 + 1.5}]
-    foreach {a1 b1 a2 b2} [list [expr {$x1 - 2.0}] [expr {$y1 - 2.0}] $x1 [expr {$y2 + 2.0}] \
-            $x2 [expr {$y1 - 2.0}] [expr {$x2 + 2.0}] [expr {$y2 + 2.0}] \
-            $x1 [expr {$y1 - 2.0}] $x2 $y1 $x1 $y2 $x2 [expr {$y2 + 2.0}]] {
-        rect nwell $a1 $b1 $a2 $b2
-    }
-    tap_ring nsd [expr {$x1 - 1.3}] [expr {$y1 - 1.3}] [expr {$x2 + 1.3}] [expr {$y2 + 1.3}]
-    tap_ring psd [expr {$x1 - 3.6}] [expr {$y1 - 3.6}] [expr {$x2 + 3.6}] [expr {$y2 + 3.6}]
+    well_pocket $x1 $y1 $x2 $y2
     link vdd [expr {$x1 - 1.0}] [expr {$y2 + 1.0}] 1
     link vss [expr {$x1 - 3.3}] [expr {$y2 + 3.3}] 1
 }

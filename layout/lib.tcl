@@ -110,6 +110,20 @@ proc tap_ring {diffusion x1 y1 x2 y2 {width 0.6}} {
     }
 }
 
+# Isolated p-well over deep n-well, p-well edge at x1 y1 x2 y2: n-well collar with a tap ring
+# for vdd inside it, and a vss tap ring outside it.
+proc well_pocket {x1 y1 x2 y2} {
+    rect pwell $x1 $y1 $x2 $y2
+    rect dnwell [expr {$x1 - 1.5}] [expr {$y1 - 1.5}] [expr {$x2 + 1.5}] [expr {$y2 + 1.5}]
+    foreach {a1 b1 a2 b2} [list [expr {$x1 - 2.0}] [expr {$y1 - 2.0}] $x1 [expr {$y2 + 2.0}] \
+            $x2 [expr {$y1 - 2.0}] [expr {$x2 + 2.0}] [expr {$y2 + 2.0}] \
+            $x1 [expr {$y1 - 2.0}] $x2 $y1 $x1 $y2 $x2 [expr {$y2 + 2.0}]] {
+        rect nwell $a1 $b1 $a2 $b2
+    }
+    tap_ring nsd [expr {$x1 - 1.3}] [expr {$y1 - 1.3}] [expr {$x2 + 1.3}] [expr {$y2 + 1.3}]
+    tap_ring psd [expr {$x1 - 3.6}] [expr {$y1 - 3.6}] [expr {$x2 + 3.6}] [expr {$y2 + 3.6}]
+}
+
 # One of the kit's drawing commands (sky130::subconn_guard_draw, sky130::deep_nwell_draw) over the
 # area x1 y1 x2 y2; they read the box in internal units.
 proc kit_ring {command x1 y1 x2 y2} {

@@ -291,15 +291,7 @@ draw_cell network {
         set x1 [expr {min($near, $far)}]
         set x2 [expr {max($near, $far)}]
 
-        rect pwell $x1 $low $x2 $high
-        rect dnwell [expr {$x1 - 1.5}] [expr {$low - 1.5}] [expr {$x2 + 1.5}] [expr {$high + 1.5}]
-        foreach {a1 b1 a2 b2} [list [expr {$x1 - 2.0}] [expr {$low - 2.0}] $x1 [expr {$high + 2.0}] \
-                $x2 [expr {$low - 2.0}] [expr {$x2 + 2.0}] [expr {$high + 2.0}] \
-                $x1 [expr {$low - 2.0}] $x2 $low $x1 $high $x2 [expr {$high + 2.0}]] {
-            rect nwell $a1 $b1 $a2 $b2
-        }
-        tap_ring nsd [expr {$x1 - 1.3}] [expr {$low - 1.3}] [expr {$x2 + 1.3}] [expr {$high + 1.3}]
-        tap_ring psd [expr {$x1 - 3.6}] [expr {$low - 3.6}] [expr {$x2 + 3.6}] [expr {$high + 3.6}]
+        well_pocket $x1 $low $x2 $high
         dict set result well [list $x1 $low $x2 $high]
         return $result
     }

@@ -197,3 +197,7 @@ With follower_core and the bias block extracted, the startup bench read 6.38 us 
 
 1. The follower's metal4 tracks and metal3 risers were reordered so that pbf and nbf lie beside the supplies and away from hold and holdb. The holdb riser had run beside pbf for the cell's height, 16.7 fF against 8.2 fF from hold, which kicked pbf by 2.4 mV at hold release. That gave 4.66 us at tt, but 5.72 us at ff_hot.
 2. The pbias bypass now opens about 0.5 us after hold. Its gate is pulled down by a 2 uA copy of nbias through one filter-cap unit, and is pulled up at once by hold. pbf then follows pbias until pbias has settled, and the bypass is open well before ready. startup reads 1.76, 1.65 and 1.80 us at tt, ss_cold and ff_hot in the CI run of commit 7723b73. The late gate was first drawn beside the nbf caps and had 9.1 fF to nbf; it now sits in the switch row with 1.7 fF or less to nbf and pbf.
+
+## Records: two scripts still read the old follower and the old sign-off lines
+
+Two outside-CI runs broke when the follower was drawn. `make dr_runs` gave no dr3_op figures, because its deck read the cascode gate as v(xfollower1.gate), a node of the removed wrapper; it now reads the shifter's own net, gate1. `make crossings` listed every met row as missed, because scripts/crossings_table.py took a line as met only if it held " met ", and signoff prints "met:" for the extracted blocks; it now matches both forms.
