@@ -2,7 +2,6 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 PYEDA ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIG := signoff/impart_shift.toml
-BENCHES := ac match tran power pd wake noise stab startup
 CORNER ?= tt
 
 .PHONY: all sequencer layout merged macro antenna pictures check test signoff table blocks crossings dr_runs model_records gradient plots clean
@@ -10,7 +9,7 @@ CORNER ?= tt
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := amp network follower_core bias
 
-all: sequencer layout merged macro
+all: sequencer sequencer_eq layout merged macro
 
 # DRAWN CORE
 layout: $(DRAWN:%=build/gds/%.gds)
@@ -63,6 +62,26 @@ $(SEQUENCER_VIEWS) &: rtl/sequencer.sv $(wildcard flow/sequencer/*) bench/logic/
 	for view in gds v def spef; do cp $(SEQUENCER_RESULTS)/6_final.$$view build/sequencer/sequencer.$$view || exit 1; done
 	$(PYTHON) scripts/sequencer_spice.py
 
+# EQUALIZER'S SEQUENCER NETLIST
+# The equalizer's sequencer runs the same flow in build/flow_sequencer_eq, with the shifter's
+# timing and repair scripts, and keeps its views in build/sequencer_eq.
+SEQUENCER_EQ_RESULTS := build/flow_sequencer_eq/results/sky130hd/sequencer_eq/base
+SEQUENCER_EQ_VIEWS := $(addprefix build/sequencer_eq/sequencer_eq.,gds v def spef spice)
+
+.PHONY: sequencer_eq
+
+sequencer_eq: $(SEQUENCER_EQ_VIEWS)
+
+$(SEQUENCER_EQ_VIEWS) &: rtl/sequencer.sv rtl/sequencer_eq.sv $(wildcard flow/sequencer_eq/*) $(wildcard flow/sequencer/*.tcl) \
+		bench/logic/flow_sequencer.py scripts/sequencer_spice.py
+	rm -rf build/sequencer_eq
+	mkdir -p build/sequencer_eq build/flow_sequencer_eq
+	$(PYTHON) bench/logic/flow_sequencer.py --design sequencer_eq build/flow_sequencer_eq > build/flow_sequencer_eq/figures.txt 2>&1 \
+		|| (cat build/flow_sequencer_eq/figures.txt; exit 1)
+	cat build/flow_sequencer_eq/figures.txt
+	for view in gds v def spef; do cp $(SEQUENCER_EQ_RESULTS)/6_final.$$view build/sequencer_eq/sequencer_eq.$$view || exit 1; done
+	$(PYTHON) scripts/sequencer_spice.py --design sequencer_eq
+
 # MACRO
 # The top layout places the drawn cells and the sequencer's routed layout, and writes the macro's GDS
 # and LEF. Its LVS schematic is the leaf schematics, the routed sequencer and the upper levels
@@ -100,15 +119,16 @@ antenna: build/gds/impart_shift.gds scripts/antenna.tcl
 	@! grep -A4 "Antenna violation detected" build/antenna/antenna.log
 
 # TESTS AND SIGN-OFF
-# The four drawn blocks' own configurations, the whole macro's and the antenna check run side by
-# side (the macro's bench takes three ngspice runs of about 3 minutes), then the whole circuit.
+# Every configuration and the antenna check run side by side, since the block configurations leave
+# most cores idle while the macro's bench runs; the logs are printed in order afterwards (build/check).
 # A run whose status file is missing fails.
 BLOCK_CONFIGS := amp network follower bias macro
+WHOLE_CONFIGS := impart_shift equalizer
 
 check: all
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build/check; rm -f build/check/*.rc; status=0; \
-	for name in $(BLOCK_CONFIGS); do \
+	for name in $(BLOCK_CONFIGS) $(WHOLE_CONFIGS); do \
 		( signoff run signoff/$$name.toml > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.rc ) & \
 	done; \
 	( $(MAKE) --no-print-directory antenna > build/check/antenna.log 2>&1; echo $$? > build/check/antenna.rc ) & \
@@ -119,21 +139,38 @@ check: all
 	done; \
 	echo "== make antenna"; cat build/check/antenna.log; \
 	[ "$$(cat build/check/antenna.rc 2>/dev/null)" = 0 ] || { echo "make antenna failed"; status=1; }; \
-	echo "== signoff run $(CONFIG)"; signoff run $(CONFIG) || status=1; \
+	for name in $(WHOLE_CONFIGS); do \
+		echo "== signoff run signoff/$$name.toml"; cat build/check/$$name.log; \
+		[ "$$(cat build/check/$$name.rc 2>/dev/null)" = 0 ] || { echo "signoff run signoff/$$name.toml failed"; status=1; }; \
+	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	@for name in $(BLOCK_CONFIGS); do signoff run signoff/$$name.toml || exit 1; done
-	signoff run $(CONFIG)
+	@for name in $(BLOCK_CONFIGS) $(WHOLE_CONFIGS); do signoff run signoff/$$name.toml || exit 1; done
 
-# WHOLE CIRCUIT AT ONE CORNER
+# RESULTS TABLES AT ONE CORNER
+# Every bench of each whole-circuit configuration runs at CORNER with signoff sim, side by side on
+# the machine's cores (make -j), each in build/table/CONFIG/BENCH; one table a configuration goes
+# to doc/results_CONFIG_CORNER.md, which is not kept. TABLES selects the configurations.
+TABLES ?= $(WHOLE_CONFIGS)
+JOBS ?= $(shell nproc)
+table_benches = $(shell $(PYTHON) -c "import tomllib; print(' '.join(b['name'] for b in tomllib.load(open('signoff/$(1).toml', 'rb'))['bench']))")
+
 table: all
 	$(PYTHON) -m pip install -q numpy scipy
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
-	$(PYTHON) scripts/results_table.py $(CORNER) $(BENCHES)
+	@rm -rf $(TABLES:%=build/table/%)
+	$(MAKE) --no-print-directory -j$(JOBS) $(foreach config,$(TABLES),$(foreach bench,$(call table_benches,$(config)),table.$(config).$(bench)))
+	@status=0; for config in $(TABLES); do $(PYTHON) scripts/results_table.py $$config $(CORNER) build/table/$$config || status=1; done; exit $$status
+
+table.%:
+	@mkdir -p build/table/$(word 1,$(subst ., ,$*))
+	@signoff sim signoff/$(word 1,$(subst ., ,$*)).toml $(word 2,$(subst ., ,$*)) --corner $(CORNER) \
+		--out build/table/$(word 1,$(subst ., ,$*))/$(word 2,$(subst ., ,$*)) \
+		> build/table/$(subst .,/,$*).txt 2>&1 \
+		|| echo "signoff sim $(subst ., ,$*) exited non-zero (a missed row or a failed run), see build/table/$(subst .,/,$*).txt"
 
 blocks: all
 	@for bench in amp_block network_block follower_block bias_block sequencer_block; do \
@@ -141,7 +178,7 @@ blocks: all
 
 # CROSSINGS, OUTSIDE CI
 CROSSINGS := ss_hot_rc_high ss_hot_rc_low ss_cold_rc_low ff_cold_rc_low ff_cold_rc_high ff_hot_low_supply
-CROSSING_BENCHES := ac stab amp_block network_block follower_block bias_block sequencer_block
+CROSSING_BENCHES := ac stab eq_ac amp_block network_block follower_block bias_block sequencer_block
 
 crossings: all
 	mkdir -p build/crossings
@@ -165,6 +202,7 @@ dr_runs: all
 # rows included, so its status is printed and the scripts that read the runs check every figure.
 RECORD_RUNS := model.tt model.ss_cold model.ff_hot tran.tt tran.ss_cold tran.ff_hot
 PLOT_RUNS := ac.tt ac.ss_cold ac.ff_hot wake.tt
+EQ_PLOT_RUNS := eq_ac.tt eq_ac.ss_cold eq_ac.ff_hot
 PLOTS ?=
 
 model_records: all
@@ -178,6 +216,7 @@ gradient: build/gds/network.gds
 # The model's plots read records/model, so make model_records comes first when the model changes.
 plots: all
 	$(MAKE) --no-print-directory -j2 RUNS=build/plots $(PLOT_RUNS:%=sim.%)
+	$(MAKE) --no-print-directory -j2 RUNS=build/plots CONFIG=signoff/equalizer.toml $(EQ_PLOT_RUNS:%=sim.%)
 	$(PYTHON) scripts/datasheet_plots.py --runs build/plots $(PLOTS)
 
 sim.%:

@@ -25,8 +25,8 @@ Vamp vdd vdda 0
 Xamp x vo g2 vdda 0 amp
 Xnetwork x vo cf1n cf2 xq t0 t1 t2 t3 vdd 0 network
 Vr2 cf1n cf1 0
-Xfollower1 cf1 iap1 hold pd nbias pbias vdd 0 gate1 gate1 follower_core
-Xfollower2 cf2 iap2 hold pd nbias pbias vdd 0 gate2 gate2 follower_core
+Xfollower1 cf1 iap1 iap1 hold holdb1 holdb1 hold 0 pd nbias pbias vdd 0 gate1 gate1 follower_core
+Xfollower2 cf2 iap2 iap2 hold holdb2 holdb2 hold 0 pd nbias pbias vdd 0 gate2 gate2 follower_core
 Xbias ibias en pd g2 xq nbias pbias x vdd 0 bias
 
 .control

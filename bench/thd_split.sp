@@ -30,8 +30,8 @@ Xamp x vo g2 vdd 0 amp
 Xnetwork x vo cf1n cf2n xq t0 t1 t2 t3 vdd 0 network
 Vin1 cf1n cf1 0
 Vin2 cf2n cf2 0
-Xfollower1 cf1 iap1 hold pd nbias pbias vdd 0 gate1 gate1 follower_core
-Xfollower2 cf2 iap2 hold pd nbias pbias vdd 0 gate2 gate2 follower_core
+Xfollower1 cf1 iap1 iap1 hold holdb1 holdb1 hold 0 pd nbias pbias vdd 0 gate1 gate1 follower_core
+Xfollower2 cf2 iap2 iap2 hold holdb2 holdb2 hold 0 pd nbias pbias vdd 0 gate2 gate2 follower_core
 Xbias ibias en pd g2 xq nbias pbias x vdd 0 bias
 Cwire_x x 0 40f
 Cwire_vo vo 0 40f

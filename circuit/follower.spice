@@ -3,7 +3,11 @@
 
 * The loop is split between drive (regulating amplifier output) and gate (cascode gate) so that a
 * stability bench can insert its probe there. Every other instance ties the two together.
-.subckt follower_core in out hold pd nbias pbias vdd vss drive gate
+* The output has three switches, each on its own gate pin: spin to the pin (out), sdump to the dump
+* load, sload to an on-chip load (lout). hold drives the filter bypasses and the internal inverter,
+* whose output holdb is a pin so that impart_shift can take spin from it: there spin = holdb,
+* sdump = hold, sload = vss and lout = out. In impart_shift_eq the sequencer decodes all three.
+.subckt follower_core in out lout hold holdb spin sdump sload pd nbias pbias vdd vss drive gate
 
 * REGULATING AMPLIFIER
 Xma drive in vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.6 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; three amplifier unit fingers at M1's density set the input level
@@ -53,11 +57,13 @@ Xdp pbf holdb pbf vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.14
 Xmsink in nbf vss vss sky130_fd_pr__nfet_01v8 W=12 L=4 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 ; 6 nbias units, 60 uA, L=4 for a low gm/Id: it passes its own and the line's noise to the output
 Xmsource d pbf vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=2 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 ; four times the pbias diode, 160 uA
 
-* HOLD SWITCHES, ISOLATED P-WELLS
+* OUTPUT SWITCHES, ISOLATED P-WELLS
 * The output switch has only 0.1 V of overdrive at ss, 1.62 V, -40 C. It is sized to stay in triode
 * at 100 uA, because a saturated switch cascodes the load and raises the input resistance.
-Xmout d holdb out out sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
-Xmdump d hold dump dump sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* The on-chip switch is the same device, since it carries the same current into a copy of the same load.
+Xmout d spin out out sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+Xmchip d sload lout lout sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+Xmdump d sdump dump dump sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 Xmdiode dump dump vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; copy of the output load
 
 * LATE BYPASS RELEASE
@@ -70,8 +76,8 @@ Xdlys late_sink nbias vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 
 Xcdly vss late vss vss sky130_fd_pr__nfet_01v8 W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; one filter-cap unit, about 1.5 pF: 2 uA takes it down 0.7 V in 0.5 us
 
 * HOLD INVERTER
-* Minimum size: it drives only the gates of the output, dump and dummy switches and the late
-* release, and hold changes only at wake and at power-down.
+* Minimum size: it drives only the dummy switches and the late release inside the cell and, where
+* spin is tied to holdb, the output switch's gate; hold changes only at wake and at power-down.
 Xminvp holdb hold vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xminvn holdb hold vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

@@ -7,8 +7,9 @@ Xamp iin vo g2 vdd vss amp
 Xnetwork iin vo cf1 cf2 xq t0 t1 t2 t3 vdd vss network
 
 * FOLLOWERS
-Xfollower1 cf1 iap1 hold pd nbias pbias vdd vss drive1 gate1 follower_core
-Xfollower2 cf2 iap2 hold pd nbias pbias vdd vss drive2 gate2 follower_core
+* The on-chip switch is tied off and its output joined to the pin; the pin switch takes holdb.
+Xfollower1 cf1 iap1 iap1 hold holdb1 holdb1 hold vss pd nbias pbias vdd vss drive1 gate1 follower_core
+Xfollower2 cf2 iap2 iap2 hold holdb2 holdb2 hold vss pd nbias pbias vdd vss drive2 gate2 follower_core
 
 * BIAS
 Xbias ibias en pd g2 xq nbias pbias iin vdd vss bias

@@ -12,6 +12,9 @@ by a reviewer with the plan alone, added DR-23 to DR-27; the changes that follow
 topology.
 The plan to draw the followers and the bias block was read against the landed project, which added DR-28 to DR-31.
 The plan to assemble the macro added DR-32.
+The plan of the second-order equalizer was reviewed by a reviewer with the plan alone, who found five faults (DR-33 to
+DR-37), and a transient of the landed first-order macro found a sixth (DR-38). The first build of the equalizer then
+missed its wake row, and the change of its reference was reviewed independently before it was adopted (DR-39).
 The table keeps each fault that held, its fix and what covers it now.
 Every case now has a test or a run; the figures quoted are from the runs named.
 
@@ -184,3 +187,38 @@ Every case now has a test or a run; the figures quoted are from the runs named.
      - medium
      - scripts/macro_schematic.py types the macro's LVS schematic from the leaf schematics, the routed sequencer and the upper levels, leaving out exactly the Cwire_ estimates; signoff/impart_shift.toml keeps them and the fault. ``make`` runs the flow at every build and types the sequencer's transistor netlist out of the same run whose GDS the macro places (build/sequencer, never committed), and the die and pins are fixed so that the top layout does not depend on placement. The sequencer bench runs its own flow and its gate-level Icarus runs on that run's routed netlist.
      - ``signoff run signoff/macro.toml`` (LVS with the sequencer's standard cells inside, the output-pin fault); ``seq`` in signoff/impart_shift.toml (tb_sequencer and tb_reset on the routed netlist, the hold-late fault); .ci/run on a clean clone of commit b20e0f4, 13 min 54 s on 8 cores.
+   * - DR-33
+     - A follower cannot drive the second section's input X2. X2 sits at S2's follower level, the level of S1's follower inputs, so S1's follower cascode (W=120, L=0.15, about 80 to 100 mV to saturate) would keep 0 +-20 mV across it while X2 swings 80 to 90 mV at 100 kHz.
+     - high
+     - S1's outputs end in on-chip copies of the bench load (W=10, L=1, nf=2) through each follower's own on-chip switch, and the drive block (circuit/drive.spice) feeds X2 from cascoded mirrors of both loads: an nfet mirror of out1 sinks 5.9/10 of it, an nfet mirror of out2 folded through a 16:15 pfet mirror sources the rest.
+     - ``drive_block`` (mirror margin over saturation 123 mV at ss_cold, 124 mV at ff_hot, row eq_mirror_margin), ``eq_ac``, ``eq_tran`` at three corners.
+   * - DR-34
+     - One hold for every output switch leaves a diode on X2. The dump load during hold and the pin's load after it would sit in parallel with X2 (about 3.4 kOhm against S2's 6.4 to 9 kOhm), and ieq would drop 9 to 11 dB.
+     - high
+     - follower_core has three output switches on their own gates (spin, sdump, sload). impart_shift ties spin to the cell's holdb, sdump to hold and sload to vss, with the on-chip output joined to the pin; in impart_shift_eq the sequencer decodes pin1, dump1, load1, pin2 and dump2 from hold and its mode register, from registers.
+     - ``seq_eq`` (every output against a reference model at every edge in both orders, on the RTL and the routed netlist); ``eq_ac`` and ``eq_first_ac`` (gain and ripple in each order); signoff/follower.toml and signoff/macro.toml (the redrawn cell, LVS).
+   * - DR-35
+     - S2 must see the source that S1 sees to within about 2 uS. An uncascoded pfet on X2 would add 3 to 5 uS and take ieq2's ripple to about 0.7 dB.
+     - medium
+     - Both mirror outputs are cascoded, and the drive holds the source copy: 200 kOhm of res_high_po to vss and a MIM capacitor that brings X2's shunt capacitance with the 30 fF route estimate to 0.5 pF.
+     - Rows eq_x2_conductance (0.39, 0.35, 0.50 uS at tt, ss_cold, ff_hot, at most 1) and eq_x2_capacitance (0.50, 0.56, 0.45 pF) in ``drive_block``; ``eq_ac`` ripple.
+   * - DR-36
+     - A servo switched from fast to slow at hold fall freezes part of the signal: fast enough to remove 90 uA in the hold time, it follows 30 to 60% of the 6.4 uA peak that S2's R1 carries at f0 and keeps 1.9 to 3.9 uA of it.
+     - high
+     - No servo. The two output biases cancel open loop through the mirrors of both outputs, so X2's DC error is mismatch only.
+     - ``eq_op`` (row eq_x2_dc: 0.02, -0.78, 0.96 uA at tt, ss_cold, ff_hot); the project's row eq_x2_dc_3sigma over 30 samples, which is missed and stands in signoff/pending.
+   * - DR-37
+     - order through wake's synchronizer deadlocks: that synchronizer is cleared by rst_n and wake, so a clear raised while order and its copy differ also clears the copy, and en never rises.
+     - high
+     - order has its own two flops reset only by rst_n and a mode register loaded while en is low; while the two differ the sequencer acts as if wake were low and then restarts the full count. rtl/sequencer.sv holds it under the parameter ORDER_LOGIC, which impart_shift's instance leaves off.
+     - ``seq_eq`` (wakes in each order, order changes during hold, after ready and with a pulse shorter than a clock cycle, reset test of every output); the planted fault tests/faults/sequencer_order_no_restart.patch; ``eq_order`` on transistors (row eq_order_change).
+   * - DR-38
+     - R2's DC reaches X2 through the drive. The outputs' DC differ by R2's current (87.9 against 93.8 uA at tt, 76.2 against 80.0 at ss_cold, 96.0 against 104.3 at ff_hot), and an equal half-ratio drive passes 3.0, 1.9 and 4.2 uA into X2 against +-2 uA.
+     - medium
+     - The drive takes the difference out by its ratios: the pfet fold is 16 diode units to 15 output units, so k1/k2 = 1.067, the middle of Ib2/Ib1 over the corners, and k1 + k2 = 1.1 gives back part of S2's loss. The ratio must follow if S1's R2 current changes.
+     - ``drive_block`` (x2_dc_ua -0.03, -0.85, 1.13 uA with the corners' currents); ``eq_op`` prints S1's R2 current beside S2's R1 current; the planted fault tests/faults/drive_fold_full_ratio.patch (about 50 uA into X2) is caught by eq_x2_dc.
+   * - DR-39
+     - S2's reference chained on S1's nbias settles late. The first build copied S2's 10 uA from S1's nbias line, whose copy carries nothing until that line is settled near 1.2 us; S2's nbias reached 0.948 V only at 2.0 us and its pbias was still moving at 3 us, so ieq1 settled 3.11 us after wake at tt, after READY.
+     - high
+     - The ibias pin's current enters a unit diode of its own, and each section's bias block takes a gated copy of it (circuit/reference.spice: diode, two copies and two dummies in one array of the nbias unit, so that a drawn cell keeps them matched). An independent reviewer worked the change through before it was adopted: settling, power, the pin, accuracy at ss_cold (each copy 4.1% low), start-up, power-down and the two copies' mismatch (S2 against S1 reference, sigma 3.4% against 2.6% chained), and asked for corrected power figures, the first-order rows on the new S1, a check of S1 against S2 f0 and a single array.
+     - ``eq_wake`` (2.50, 2.46, 2.54 us at tt, ss_cold, ff_hot), ``eq_first_wake``, ``eq_pd``, ``eq_power``, ``eq_first_power``, ``eq_first_ac`` at three corners; ``reference_block``; the project's stretch row eq_sections_f0 over 30 samples (missed, in signoff/pending).

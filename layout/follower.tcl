@@ -377,9 +377,11 @@ proc jumper {xa xb y} {
 # Tracks are stacked above the row's top, one per net; a net that also leaves the row runs on
 # to its riser, drawn once every row is known.
 # Tracks and risers go in this order, so that the filtered lines lie beside the supply that their
-# devices' sources sit on and away from hold and holdb. A hold edge coupled into pbf settles
-# with the filter's 3.2 us and held the outputs 3% low after the wake-up.
-set NET_ORDER {hold holdb late late_sink dump pd out in d drive gate comp pload pbias nbias nbf vss vdd pbf}
+# devices' sources sit on and away from hold, holdb and the switch gates. A hold edge coupled into
+# pbf settles with the filter's 3.2 us and held the outputs 3% low after the wake-up. The ports
+# that a parent may tie together (hold and sdump, holdb and spin, out and lout) are neighbours.
+set NET_ORDER {hold sdump holdb spin sload late late_sink dump pd out lout in d drive gate comp pload \
+    pbias nbias nbf vss vdd pbf}
 
 proc ordered {nets} {
     global NET_ORDER
@@ -523,7 +525,7 @@ draw_cell follower_core {
     set row B
     set x 0
     set top_b 0
-    foreach {name body} {Xmc in Xmout out Xmdump dump} {
+    foreach {name body} {Xmc in Xmout out Xmchip lout Xmdump dump} {
         set box [group iso [list [part [unit $name] [fingers $name] [gate_of $name] [list $body left]]] \
             $x [expr {$base_b + 1.0}]]
         set x [expr {[lindex $box 2] + 2.5}]
@@ -599,7 +601,7 @@ draw_cell follower_core {
     set top [expr {[channel [expr {$top_d + 1.0}]] + 2.0}]
 
     # RISERS
-    set ports {in out hold pd nbias pbias vdd vss drive gate}
+    set ports {in out lout hold holdb spin sdump sload pd nbias pbias vdd vss drive gate}
     set nets [riser_nets $ports {nbf pbf}]
     set riser [dict create]
     set k 0

@@ -6,9 +6,11 @@ read_cells {build/gds/amp.gds build/gds/network.gds build/gds/follower_core.gds 
 # CELL PINS
 # Each in its own cell's coordinates, read from the cells' labels. The network's inner nets are
 # reached by stacks at points where every metal above the pin is clear of other nets.
-set follower_pin [dict create hold 133.62 pd 137.62 out 138.62 in 139.62 drive 141.62 gate 142.62 \
-    pbias 144.62 nbias 145.62 vss 147.62 vdd 148.62]
-set follower_top 156.88
+set follower_pin [dict create hold 133.62 sdump 134.62 holdb 135.62 spin 136.62 sload 137.62 pd 140.62 \
+    out 141.62 lout 142.62 in 143.62 drive 145.62 gate 146.62 pbias 148.62 nbias 149.62 vss 151.62 \
+    vdd 152.62]
+set follower_top 160.88
+set follower_right 166.105
 set bias_pin [dict create ibias 80.9 en 82.2 pd 83.5 g2 84.8 xq 86.1 nbias 87.4 pbias 88.7 \
     feed 90.0 vdd 91.3 vss 92.6]
 set bias_top 385.065
@@ -47,7 +49,7 @@ set bias_x [expr {$middle - 51.2}]
 set bias_y 11.75                ;# the block's lower edge 12 um above the macro's
 set top [expr {$bias_y + $bias_top}]
 set follower_y [expr {$top - $follower_top}]
-set follower1_x [expr {$bias_x - 1.0 - 10.0 - 162.105}]
+set follower1_x [expr {$bias_x - 1.0 - 10.0 - $follower_right}]
 set follower2_x [expr {2 * $middle - $follower1_x}]
 set gap1 [expr {$bias_x - 1.0 - 5.0}]
 set gap2 [expr {2 * $middle - $gap1}]
@@ -134,6 +136,25 @@ proc to_row {x from name} {
     via3_at $x $y
 }
 
+# Two neighbouring follower pins joined on met3 above each follower; a pin between them would be
+# shorted by the strap.
+proc follower_strap {a b} {
+    global follower_pin top
+    set u [dict get $follower_pin $a]
+    set v [dict get $follower_pin $b]
+    dict for {net w} $follower_pin {
+        if {$w > min($u, $v) && $w < max($u, $v)} {
+            error "follower pin $net lies between $a and $b"
+        }
+    }
+    foreach xa [list [follower1 $a] [follower2 $a]] xb [list [follower1 $b] [follower2 $b]] {
+        hwire m3 [expr {min($xa, $xb)}] [expr {max($xa, $xb)}] [expr {$top + 0.5}] 0.4
+        foreach x [list $xa $xb] {
+            riser $x [expr {$top - 0.6}] [expr {$top + 0.7}]
+        }
+    }
+}
+
 # Stack from a pin on met2 or met3 up to met5.
 proc up_to_m5 {x y level} {
     if {$level <= 2} {
@@ -203,11 +224,14 @@ draw_cell impart_shift {
         hwire m5 [expr {$x - 0.8}] [expr {$sequencer_x + $sequencer_strap_left + 1.0}] $y 1.6
     }
 
-    # FOLLOWER LOOPS
-    foreach x1 [list [follower1 drive] [follower2 gate]] {
-        hwire m3 $x1 [expr {$x1 + 1.0}] [expr {$top + 0.5}] 0.4
-        riser $x1 [expr {$top - 0.6}] [expr {$top + 0.7}]
-        riser [expr {$x1 + 1.0}] [expr {$top - 0.6}] [expr {$top + 0.7}]
+    # FOLLOWER LOOPS AND TIES
+    # The on-chip load switch is tied off, its output joins the pin, and the pin and dump switches
+    # take holdb and hold. Each pair is strapped on met3 just above the cell.
+    foreach {a b} {drive gate hold sdump holdb spin out lout} {
+        follower_strap $a $b
+    }
+    foreach x [list [follower1 sload] [follower2 sload]] {
+        to_row $x [expr {$top - 0.6}] vss
     }
 
     # BIAS LINES AND HOLD
@@ -272,7 +296,8 @@ draw_cell impart_shift {
 
     # X, CF1 AND CF2
     # One row between vss shields; X and the two follower inputs come down from the network on met5.
-    set shield1 [expr {[follower1 hold] + 2.0}]
+    # The shields' vss risers stand over a column where no follower pin rises.
+    set shield1 [expr {[follower1 pd] - 2.0}]
     set shield2 [expr {2 * $middle - $shield1}]
     foreach name {shield_low shield_high} {
         track [expr {$shield1 - 0.5}] [expr {$shield2 + 0.5}] [row $name]

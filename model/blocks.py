@@ -1,13 +1,13 @@
 """Block benches of the model: each block's parameters from ngspice, at the corner of the header."""
 
-import os
 import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from model.section import Amplifier, Follower, Network
+from model.equalizer import Drive
+from model.section import Amplifier, Follower, Line, Network
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "bench/model"
@@ -127,12 +127,32 @@ def driven_in_turn(count, sources, measures):
     return control
 
 
+# LEVELS
+# The followers' input level, the g2 line's level and R2, which the amplifier, network and drive
+# decks take from the follower and network benches at the same corner.
+def level_lines(levels):
+    names = {"x": "x_level", "g2": "g2_level", "r2": "r2_value"}
+    return "".join(f".param {name}={levels[key]:.9g}\n" for key, name in names.items() if key in levels)
+
+
+def levels_from(figures, k=0):
+    """X at follower 2's input level, whose R1 carries no DC in the core, and g2 at the bias block's line."""
+    return {"x": figures[f"in2_dc_{k}"], "g2": figures[f"g2_dc_{k}"]}
+
+
+def levels_from_network(levels, networks):
+    """The levels with R2, which no trim code changes."""
+    return {**levels, "r2": float(np.mean([network.r2 for network in networks.values()]))}
+
+
 # AMPLIFIER
-def amplifier_deck(count):
-    # currents into the amplifier's X and Vo pins, with X, Vo and g2 driven in turn
+def amplifier_deck(count, levels):
+    # currents into the amplifier's X, Vo and g2 pins, with X, Vo and g2 driven in turn
     control = driven_in_turn(count, {"x": "vx", "vo": "vvo", "g2": "vg2"},
-                             lambda drive, k: [(f"y{drive}_x", f"-i(vx_{k})"), (f"y{drive}_vo", f"i(vio_{k})")])
-    return SUPPLY + copies("amp.cir", count) + "\n.control\nset num_threads=1\n" + "\n".join(control) + "\n.endc"
+                             lambda drive, k: [(f"y{drive}_x", f"-i(vx_{k})"), (f"y{drive}_vo", f"i(vio_{k})"),
+                                               (f"y{drive}_g2", f"i(vig2_{k})")])
+    return (SUPPLY + level_lines(levels) + copies("amp.cir", count) + "\n.control\nset num_threads=1\n"
+            + "\n".join(control) + "\n.endc")
 
 
 def amplifier_from(figures, k=0):
@@ -143,17 +163,19 @@ def amplifier_from(figures, k=0):
     y22_low = read_complex(figures, f"yvo_vo_low_{k}")
     y22 = read_complex(figures, f"yvo_vo_mid_{k}")
     c_miller = -y12.imag / w
+
+    def y(drive, pin, label="mid"):
+        return read_complex(figures, f"y{drive}_{pin}_{label}_{k}")
+
     return Amplifier(gm=y21_low.real, ro=1 / y22_low.real, c_in=y11.imag / w - c_miller,
-                     c_miller=c_miller, c_out=y22.imag / w - c_miller)
+                     c_miller=c_miller, c_out=y22.imag / w - c_miller,
+                     gm2=-y("g2", "vo", "low").real, c_vo_g2=-y("g2", "vo").imag / w,
+                     c_g2_vo=-y("vo", "g2").imag / w, c_g2=y("g2", "g2").imag / w,
+                     c_x_g2=-y("g2", "x").imag / w)
 
 
-def g2_transfer(figures, k=0):
-    """Short-circuit current at Vo for one volt on g2, at 1.32 MHz, in S."""
-    return abs(read_complex(figures, f"yg2_vo_mid_{k}"))
-
-
-def amplifier_noise_deck():
-    return SUPPLY + copies("amp.cir", 1) + "\n".join([
+def amplifier_noise_deck(levels):
+    return SUPPLY + level_lines(levels) + copies("amp.cir", 1) + "\n".join([
         "", ".control", "set num_threads=1",
         f"noise v(nsense_0) vx_0 lin 1 {F_MID:g} {F_MID:g}",
         "setplot noise1",
@@ -162,21 +184,22 @@ def amplifier_noise_deck():
         ".endc"])
 
 
-def amplifier_level_deck():
+def amplifier_level_deck(levels):
     """Vo's DC level above the follower level, with R2 to that level as in the core."""
-    return SUPPLY + copies("amp.cir", 1) + "\n".join([
+    return SUPPLY + level_lines(levels) + copies("amp.cir", 1) + "\n".join([
         "", ".control", "set num_threads=1", "op",
-        "let vo_offset = v(vo_0) - v(cfbuf_0)", 'echo "vo_offset = $&vo_offset"', ".endc"])
+        "let vo_offset = v(vo_0) - v(cf_0)", 'echo "vo_offset = $&vo_offset"', ".endc"])
 
 
-def amplifier_sweep_deck(vo_offset, span=SWEEP_SPAN, step=SWEEP_STEP):
+def amplifier_sweep_deck(levels, vo_offset, span=SWEEP_SPAN, step=SWEEP_STEP):
     """Current into the amplifier's Vo pin over a grid of X and Vo about their operating point.
 
     Vx and Vvo step by the same amount, so the rows of the table are X and the columns Vo."""
-    return SUPPLY + f".param vo_offset={vo_offset:.6g}\n" + copies("amp_sweep.cir", 1) + "\n".join([
-        "", ".control", "set num_threads=1",
-        f"dc vx_0 {-span:g} {span:g} {step:g} vvo_0 {vo_offset - span:.6g} {vo_offset + span:.6g} {step:g}",
-        "wrdata amp_sweep.dat i(vio_0)", ".endc"])
+    control = ["", ".control", "set num_threads=1",
+               f"dc vx_0 {-span:g} {span:g} {step:g} vvo_0 {-span:g} {span:g} {step:g}",
+               "wrdata amp_sweep.dat i(vio_0)", ".endc"]
+    return (SUPPLY + level_lines(levels) + f".param vo_offset={vo_offset:.6g}\n" + copies("amp_sweep.cir", 1)
+            + "\n".join(control))
 
 
 def read_sweep(path, span=SWEEP_SPAN, step=SWEEP_STEP):
@@ -194,8 +217,8 @@ def read_sweep(path, span=SWEEP_SPAN, step=SWEEP_STEP):
 PORTS = ("x", "vo", "cf1", "cf2")
 
 
-def network_deck(count, codes):
-    lines = [".param code=0",
+def network_deck(count, codes, levels):
+    lines = [level_lines(levels) + ".param code=0",
              ".param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}",
              ".param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}",
              SUPPLY,
@@ -234,10 +257,24 @@ def network_from(figures, code, k=0):
 
 
 # FOLLOWERS
+def follower_measures(drive, k):
+    if drive == "g2":
+        return [("zg2", f"v(g2_{k})")]
+    if drive == "feed":
+        return [("yfeed", f"-i(vfeed_{k})/v(feed_{k})")]
+    return [(f"z{drive}", f"v(in{drive}_{k})/i(vin{drive}_{k})"),
+            (f"a{drive}", f"i(vout{drive}_{k})/i(vin{drive}_{k})")]
+
+
 def follower_deck(count):
-    control = driven_in_turn(count, {"1": "iin1", "2": "iin2"},
-                             lambda drive, k: [(f"z{drive}", f"v(in{drive}_{k})/i(vin{drive}_{k})"),
-                                               (f"a{drive}", f"i(vout{drive}_{k})/i(vin{drive}_{k})")])
+    # DC levels and output currents, then each follower's input, the bias block's g2 line and its feed,
+    # driven in turn
+    control = ["op"]
+    for k in range(count):
+        for name, expression in ((f"out1_dc_{k}", f"i(vout1_{k})"), (f"out2_dc_{k}", f"i(vout2_{k})"),
+                                 (f"in2_dc_{k}", f"v(in2_{k})"), (f"g2_dc_{k}", f"v(g2_{k})")):
+            control += [f"let {name} = {expression}", f'echo "{name} = $&{name}"']
+    control += driven_in_turn(count, {"1": "iin1", "2": "iin2", "g2": "ig2", "feed": "ifeed"}, follower_measures)
     return SUPPLY + copies("follower.cir", count) + "\n.control\nset num_threads=1\n" + "\n".join(control) + "\n.endc"
 
 
@@ -292,15 +329,84 @@ def follower_noise_split(figures, follower, index):
     return np.sqrt(max(current, 0.0)), np.sqrt(max(voltage, 0.0))
 
 
+def g2_line_from(figures, noise_voltage=0.0, k=0):
+    """The bias block's g2 line as a conductance and capacitance, and its noise as a short-circuit current.
+
+    noise_voltage is the line's open-circuit noise at 1.32 MHz."""
+    w = 2 * np.pi * F_MID
+    conductance = (1 / read_complex(figures, f"zg2_low_{k}")).real
+    admittance = 1 / read_complex(figures, f"zg2_mid_{k}")
+    return Line(conductance=conductance, capacitance=admittance.imag / w,
+                noise=noise_voltage * abs(conductance + 1j * admittance.imag))
+
+
+def feed_line_from(figures, noise=0.0, k=0):
+    """The source feed's output admittance at X; noise is its output current at 1.32 MHz."""
+    w = 2 * np.pi * F_MID
+    return Line(conductance=read_complex(figures, f"yfeed_low_{k}").real,
+                capacitance=read_complex(figures, f"yfeed_mid_{k}").imag / w, noise=noise)
+
+
 def follower_from(figures, index, k=0, noise=0.0, noise_voltage=0.0):
     w = 2 * np.pi * F_MID
     z_low = read_complex(figures, f"z{index}_low_{k}")
     z_mid = read_complex(figures, f"z{index}_mid_{k}")
     a_low = read_complex(figures, f"a{index}_low_{k}")
     a_mid = read_complex(figures, f"a{index}_mid_{k}")
-    # gain / (1 + j f / pole): the pole is set by the phase at 1.32 MHz against 100 kHz
-    lag = -np.angle(a_mid / a_low)
-    pole = F_MID / np.tan(lag) if abs(lag) > 1e-9 else np.inf
+
+    # Zin = r_in + (j w l_in || r_l), from the rise of Zin between 100 kHz and 1.32 MHz. The real
+    # part rises as the square of frequency (25 Ohm at 5 MHz against 18 at 100 kHz at tt), which a
+    # bare inductance leaves out.
+    rise = 1 / (z_mid - z_low.real)
+    l_in = -1 / (w * rise.imag)
+    r_l = 1 / rise.real if rise.real > 0 else np.inf
+
+    # gain / (1 + j f / pole): the pole is set by the whole phase at 1.32 MHz. Taken against the
+    # phase at 100 kHz it would lose the 0.1 deg that the bias line filters already give there.
+    lag = -np.angle(a_mid * np.sign(a_low.real))
+    pole = F_MID / np.tan(lag) if lag > 1e-9 else np.inf
     gain = abs(a_low) * np.sign(a_low.real)
-    return Follower(r_in=z_low.real, l_in=z_mid.imag / w, gain=gain, pole_hz=pole, noise=noise,
-                    noise_voltage=noise_voltage)
+    return Follower(r_in=z_low.real, l_in=l_in, gain=gain, pole_hz=pole, noise=noise,
+                    noise_voltage=noise_voltage, r_l=r_l)
+
+
+# INTER-STAGE DRIVE
+def drive_deck(count, levels, ib1, ib2):
+    """The drive with S1's output currents at lout1 and lout2, X2 and the source copy held at the follower level."""
+    def measures(drive, k):
+        if drive == "x2":
+            return [("yx2", f"-i(vx2_{k})")]
+        if drive == "copy":
+            return [("ycopy", f"-i(vcopy_{k})")]
+        return [(f"t{drive}", f"i(vx2_{k})")]
+
+    control = driven_in_turn(count, {"1": "i1", "2": "i2", "x2": "vx2", "copy": "vcopy"}, measures)
+    return (SUPPLY + level_lines(levels) + f".param ib1={ib1:.6g} ib2={ib2:.6g}\n" + copies("drive.cir", count)
+            + "\n.control\nset num_threads=1\n" + "\n".join(control) + "\n.endc")
+
+
+def drive_from(figures, k=0):
+    """The drive's two paths, each a gain and one pole, and its shunt at X2 besides the source copy."""
+    w = 2 * np.pi * F_MID
+    if read_complex(figures, f"t1_low_{k}").real > 0 or read_complex(figures, f"t2_low_{k}").real < 0:
+        raise SimulationError("the drive's paths have the wrong signs: out1 must sink from X2 and out2 source into it")
+    paths = []
+    for index in "12":
+        low = read_complex(figures, f"t{index}_low_{k}")
+        mid = read_complex(figures, f"t{index}_mid_{k}")
+        lag = -np.angle(mid / np.sign(low.real))
+        paths.append((abs(low), F_MID / np.tan(lag) if lag > 1e-9 else np.inf))
+    (k1, pole1), (k2, pole2) = paths
+
+    # the drive holds its own source copy at X2, so the lone copy is taken off
+    def own(label):
+        return read_complex(figures, f"yx2_{label}_{k}") - read_complex(figures, f"ycopy_{label}_{k}")
+
+    return Drive(k1=k1, pole1_hz=pole1, k2=k2, pole2_hz=pole2, conductance=own("low").real,
+                 capacitance=own("mid").imag / w)
+
+
+def source_copy_from(figures, k=0):
+    """The source copy's resistance and capacitance."""
+    w = 2 * np.pi * F_MID
+    return 1 / read_complex(figures, f"ycopy_low_{k}").real, read_complex(figures, f"ycopy_mid_{k}").imag / w

@@ -3,7 +3,7 @@
 import numpy as np
 from scipy.interpolate import RectBivariateSpline
 
-from model.section import I1, I2, VO, X, solve
+from model.section import I1, I2, UNKNOWNS, VO, X, solve
 
 SAMPLES = 256  # per period, for the harmonics of the amplifier's current
 
@@ -28,7 +28,7 @@ class Characteristic:
 
 def harmonics(section, characteristic, amplitude, frequency, orders=(2, 3)):
     """Iap1 and Iap2 at each harmonic over the fundamental, for an input of the given peak."""
-    drive = np.zeros(6, complex)
+    drive = np.zeros(UNKNOWNS, complex)
     drive[X] = amplitude
     state = solve(section, frequency, drive)
     phase = 2 * np.pi * np.arange(SAMPLES) / SAMPLES
@@ -40,7 +40,7 @@ def harmonics(section, characteristic, amplitude, frequency, orders=(2, 3)):
     ratios = {}
     for order in orders:
         # the extra current flows into the Vo pin, so it leaves node Vo
-        injection = np.zeros(6, complex)
+        injection = np.zeros(UNKNOWNS, complex)
         injection[VO] = -spectrum[order]
         harmonic = solve(section, order * frequency, injection)
         out = (section.follower1.a_i(order * frequency) * harmonic[I1],

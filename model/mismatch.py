@@ -22,11 +22,13 @@ def as_dict(section):
     return asdict(section)
 
 
-def block_spreads(simulator, code):
-    """Relative standard deviation of each parameter over 30 copies with the kit's mismatch on."""
+def block_spreads(simulator, code, levels):
+    """Relative standard deviation of each parameter over 30 copies with the kit's mismatch on.
+
+    The copies run at the nominal levels, as the core holds its blocks at the followers' level."""
     runs = {
-        "amp": ("amplifier mismatch", blocks.amplifier_deck(COPIES)),
-        "network": ("network mismatch", blocks.network_deck(COPIES, [code])),
+        "amp": ("amplifier mismatch", blocks.amplifier_deck(COPIES, levels)),
+        "network": ("network mismatch", blocks.network_deck(COPIES, [code], levels)),
         "follower": ("follower mismatch", blocks.follower_deck(COPIES)),
     }
     figures = {}
@@ -80,10 +82,10 @@ def perturbed(section, factors):
     return replace(section, amplifier=amplifier, network=network, follower1=follower1, follower2=follower2)
 
 
-def yield_estimate(section, spread, draws=DRAWS, seed=DRAW_SEED):
-    """Mismatch at the nominal f0 over independent Gaussian draws of every parameter."""
+def yield_estimate(section, spread, draws=DRAWS, seed=DRAW_SEED, frequency=None):
+    """Mismatch at the nominal f0, or at the frequency given, over independent Gaussian draws of every parameter."""
     generator = np.random.default_rng(seed)
-    frequency = f0(section)
+    frequency = f0(section) if frequency is None else frequency
     names = ["beta", "ro", "r1", "r2", "c1", "c2", "gain1", "gain2", "r_in1", "r_in2"]
     sigma = {name: spread[name.rstrip("12") if name.startswith(("gain", "r_in")) else name] for name in names}
     values = np.empty(draws)
@@ -97,9 +99,9 @@ def yield_estimate(section, spread, draws=DRAWS, seed=DRAW_SEED):
             "three_sigma_db": abs(mean) + 3 * deviation}
 
 
-def copies_estimate(section, spread):
-    """Mismatch of the 30 sections joined from the block copies, at the nominal f0."""
-    frequency = f0(section)
+def copies_estimate(section, spread, frequency=None):
+    """Mismatch of the 30 sections joined from the block copies, at the nominal f0 or the frequency given."""
+    frequency = f0(section) if frequency is None else frequency
     values = []
     for copy in spread["copies"]:
         amplifier = replace(section.amplifier, **copy["amplifier"])

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import blocks, distortion  # noqa: E402
-from model.section import (Amplifier, Follower, Network, Section, Source, f0, mismatch_db,  # noqa: E402
+from model.section import (Amplifier, Follower, Line, Network, Section, Source, f0, mismatch_db,  # noqa: E402
                            output_noise, ripple_db, split_deg, vo_pole_hz)
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -48,9 +48,10 @@ def load(runs, corner):
 
 def section_of(record, code):
     parts = record["section"][str(code)]
+    lines = {name: Line(**parts[name]) if parts.get(name) else None for name in ("g2_line", "feed_line")}
     return Section(Amplifier(**parts["amplifier"]), Network(**parts["network"]), Follower(**parts["follower1"]),
                    Follower(**parts["follower2"]), Source(**parts["source"]), parts["temperature"],
-                   parts.get("vo_noise", 0.0), parts.get("x_noise", 0.0))
+                   parts.get("vo_noise", 0.0), parts.get("x_noise", 0.0), **lines)
 
 
 def write(name, header, rows):
@@ -120,6 +121,8 @@ TERMS = {
     "C1 and C2 series resistance": lambda s: replace(s, network=replace(s.network, r_c1=0, r_c2=0)),
     "network port capacitances": lambda s: replace(s, network=replace(
         s.network, c_x=0, c_vo=0, c_cf1=0, c_cf2=0, c_x_vo=0)),
+    "g2 line (M2's gate held)": lambda s: replace(s, g2_line=None),
+    "source feed at X": lambda s: replace(s, feed_line=None),
 }
 
 

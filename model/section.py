@@ -16,11 +16,24 @@ class Amplifier:
     c_miller: float    # X to Vo, F
     c_out: float       # Vo to ground, F
     noise: float = 0.0  # short-circuit noise current at Vo, A/rtHz
+    gm2: float = 0.0      # M2 from its gate: the Vo pin sinks -gm2 per volt on g2, S
+    c_vo_g2: float = 0.0  # Vo pin's current per volt on g2, as a capacitance, F
+    c_g2_vo: float = 0.0  # g2 pin's current per volt on Vo, as a capacitance, F
+    c_g2: float = 0.0     # g2 pin with X and Vo held, F
+    c_x_g2: float = 0.0   # X to g2, F
 
     @property
     def beta(self):
         return self.gm * self.ro
 
+
+
+@dataclass(frozen=True)
+class Line:
+    """A bias line's output admittance and its short-circuit noise current."""
+    conductance: float  # S
+    capacitance: float  # F
+    noise: float = 0.0  # A/rtHz
 
 
 @dataclass(frozen=True)
@@ -42,14 +55,18 @@ class Network:
 @dataclass(frozen=True)
 class Follower:
     r_in: float        # input resistance at low frequency
-    l_in: float        # its inductive rise, Zin = r_in + j w l_in
+    l_in: float        # its inductive rise
     gain: float        # output over input current at low frequency
     pole_hz: float     # gain = gain / (1 + j f / pole_hz)
     noise: float = 0.0  # output noise current, A/rtHz
     noise_voltage: float = 0.0  # input noise voltage, in series with its input, V/rtHz
+    r_l: float = np.inf  # across l_in: Zin = r_in + (j w l_in || r_l)
 
     def z_in(self, f):
-        return self.r_in + 2j * np.pi * f * self.l_in
+        inductive = 2j * np.pi * f * self.l_in
+        if np.isfinite(self.r_l):
+            inductive = inductive * self.r_l / (self.r_l + inductive)
+        return self.r_in + inductive
 
     def a_i(self, f):
         return self.gain / (1 + 1j * f / self.pole_hz)
@@ -69,16 +86,20 @@ class Section:
     follower2: Follower
     source: Source
     temperature: float = 300.15
-    vo_noise: float = 0.0  # bias block's g2 line, as short-circuit current at Vo, A/rtHz
-    x_noise: float = 0.0   # bias block's feed and xq lines, as current into X, A/rtHz
+    vo_noise: float = 0.0  # the g2 line's noise as short-circuit current at Vo, where no g2 line is given, A/rtHz
+    x_noise: float = 0.0   # bias block's lines into X besides the feed line's own, A/rtHz
+    g2_line: Line | None = None  # M2's gate line; without it g2 is an AC ground
+    feed_line: Line | None = None  # the source feed's output at X
 
     def with_codes(self, network):
         return replace(self, network=network)
 
 
 # NODES
-# Unknowns: the voltages at X, Vo, cf1 and cf2, and the currents into both follower inputs.
-X, VO, CF1, CF2, I1, I2 = range(6)
+# Unknowns: the voltages at X, Vo, cf1 and cf2, the currents into both follower inputs, and the
+# voltage on M2's gate line.
+X, VO, CF1, CF2, I1, I2, G2 = range(7)
+UNKNOWNS = G2 + 1
 
 
 def _branch(r_series, c, s):
@@ -90,7 +111,7 @@ def system(section, f):
     """Modified nodal matrix of the section at one frequency."""
     s = 2j * np.pi * f
     amp, net, src = section.amplifier, section.network, section.source
-    y = np.zeros((6, 6), complex)
+    y = np.zeros((UNKNOWNS, UNKNOWNS), complex)
 
     def stamp(a, b, admittance):
         y[a, a] += admittance
@@ -104,6 +125,8 @@ def system(section, f):
     # SOURCE AND SHUNT
     to_ground(X, 1 / src.r + s * src.c)
     to_ground(X, 1 / net.r_shunt)
+    if section.feed_line is not None:
+        to_ground(X, section.feed_line.conductance + s * section.feed_line.capacitance)
 
     # NETWORK
     stamp(X, CF2, 1 / net.r1)
@@ -120,6 +143,20 @@ def system(section, f):
     stamp(X, VO, s * amp.c_miller)
     to_ground(VO, 1 / amp.ro + s * amp.c_out)
     y[VO, X] += amp.gm
+
+    # G2 LINE
+    # M2's gate draws charge as Vo moves, and a line of finite admittance lets g2 follow Vo. The
+    # amplifier's own terms are its short-circuit admittances, so they enter as measured: X's and
+    # Vo's totals above already hold their capacitance to g2.
+    line = section.g2_line
+    if line is None:
+        y[G2, G2] = 1
+    else:
+        to_ground(G2, line.conductance + s * (line.capacitance + amp.c_g2))
+        y[VO, G2] -= amp.gm2 + s * amp.c_vo_g2
+        y[G2, VO] -= s * amp.c_g2_vo
+        y[X, G2] -= s * amp.c_x_g2
+        y[G2, X] -= s * amp.c_x_g2
 
     # FOLLOWER INPUTS
     # Each input current leaves its node, and the input voltage is Zin times that current.
@@ -140,7 +177,7 @@ def response(section, frequencies):
     frequencies = np.atleast_1d(np.asarray(frequencies, float))
     h1 = np.empty(frequencies.size, complex)
     h2 = np.empty(frequencies.size, complex)
-    drive = np.zeros(6, complex)
+    drive = np.zeros(UNKNOWNS, complex)
     drive[X] = 1
     for index, f in enumerate(frequencies):
         state = solve(section, f, drive)
@@ -203,8 +240,8 @@ def mismatch_db(section, frequency=None):
 def output_noise(section, frequency=F0_TARGET):
     """Output noise current density of Iap1 and Iap2, A/rtHz.
 
-    Each resistor's thermal current, the amplifier's current at Vo, the bias lines' currents at Vo
-    and X, each follower's input voltage and its own output current are uncorrelated, so their
+    Each resistor's thermal current, the amplifier's current at Vo, the bias lines' currents at Vo,
+    X and g2, each follower's input voltage and its own output current are uncorrelated, so their
     powers add."""
     net, amp = section.network, section.amplifier
     thermal = 4 * BOLTZMANN * section.temperature
@@ -217,9 +254,13 @@ def output_noise(section, frequency=F0_TARGET):
         (VO, None, section.vo_noise),
         (X, None, section.x_noise),
     ]
+    if section.g2_line is not None:
+        sources.append((G2, None, section.g2_line.noise))
+    if section.feed_line is not None:
+        sources.append((X, None, section.feed_line.noise))
     injections = []
     for a, b, density in sources:
-        injection = np.zeros(6, complex)
+        injection = np.zeros(UNKNOWNS, complex)
         injection[a] = 1
         if b is not None:
             injection[b] = -1
@@ -227,7 +268,7 @@ def output_noise(section, frequency=F0_TARGET):
 
     # a follower's input voltage stands in series with its input branch
     for branch, follower in ((I1, section.follower1), (I2, section.follower2)):
-        injection = np.zeros(6, complex)
+        injection = np.zeros(UNKNOWNS, complex)
         injection[branch] = 1
         injections.append((injection, follower.noise_voltage))
 

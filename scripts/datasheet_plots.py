@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from meas import MeasurementError, read_figures, read_table  # noqa: E402
 
-PLOTS = ["response", "split", "wake", "trim", "thd"]
+PLOTS = ["response", "split", "wake", "trim", "thd", "eq_response"]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 DPI = 100
@@ -27,6 +27,7 @@ F0_BAND = 0.05
 SPLIT_LIMIT = 3.0
 SPLIT_START, SPLIT_STOP = 100e3, 2.64e6
 THD_LIMIT = -40.0
+EQ_PHASE_LIMIT = 5.0
 CODES = range(16)
 
 WAKE_STOP = 4e-6
@@ -34,6 +35,7 @@ WAKE_RISE = 0.254e-6  # mid-edge of Vwake in bench/wake.sp
 WAKE_COLUMNS = ["v(phase)", "v(ready)", "i(vsense1)", "i(vsense2)"]
 
 IIN, IAP1, IAP2 = (r"$I_\mathrm{in}$", r"$I_\mathrm{ap1}$", r"$I_\mathrm{ap2}$")
+IEQ1, IEQ2 = (r"$I_\mathrm{eq1}$", r"$I_\mathrm{eq2}$")
 
 F0_HEADER = ["corner", "code", "f0_model_mhz", "f0_transistor_mhz"]
 THD_HEADER = ["corner", "amplitude_ua", "thd_ap1_db", "thd_ap2_db", "model_ap1_db", "model_ap2_db"]
@@ -130,6 +132,77 @@ def load_ac(runs):
                             f"the run.log beside it gives {figures['split_dev_deg']:.3f} deg")
         responses[corner] = data
     return responses
+
+
+def load_eq_ac(runs):
+    """The equalizer's ac runs (bench eq_ac of signoff/equalizer.toml), checked against their own figures."""
+    responses = {}
+    for corner in CORNERS:
+        folder = run_folder(runs, "eq_ac", corner)
+        try:
+            figures = read_figures(folder / "run.log", ["trim_code", "f0_error_pct", "phase_error_deg"])
+        except MeasurementError as error:
+            raise PlotError(str(error).replace(str(folder), shown(folder))) from None
+        frequency, eq1, eq2 = read_response(folder / "response.dat")
+        f0 = F0 * (1 + figures["f0_error_pct"] / 100)
+        phase2 = continuous_phase(eq2, 0.0)
+        found = crossing(frequency, phase2, -180.0)
+        if found is None or abs(found / f0 - 1) > 1e-4:
+            where = "never" if found is None else f"at {found:.6g} Hz"
+            raise PlotError(f"{shown(folder / 'response.dat')}: ieq2 crosses -180 deg {where}, "
+                            f"the run.log beside it gives {f0:.6g} Hz")
+        ideal = -4 * np.degrees(np.arctan(frequency / f0))
+        band = (frequency >= SPLIT_START) & (frequency <= SPLIT_STOP)
+        error = (phase2 - ideal)[band]
+        worst = error[np.argmax(np.abs(error))]
+        if abs(worst - figures["phase_error_deg"]) > 0.02:
+            raise PlotError(f"{shown(folder / 'response.dat')}: worst phase error {worst:.3f} deg, "
+                            f"the run.log beside it gives {figures['phase_error_deg']:.3f} deg")
+        responses[corner] = {
+            "folder": folder, "code": int(figures["trim_code"]), "frequency": frequency, "f0": f0,
+            "mag1": 20 * np.log10(np.abs(eq1)), "mag2": 20 * np.log10(np.abs(eq2)),
+            "phase1": continuous_phase(eq1, 180.0), "phase2": phase2, "error2": phase2 - ideal,
+        }
+    return responses
+
+
+def plot_eq_response(responses, output):
+    figure, (magnitude, phase, error) = plt.subplots(3, 1, figsize=(8, 8.4), sharex=True,
+                                                     gridspec_kw={"height_ratios": [2, 2, 1.3]})
+    for corner, data in responses.items():
+        colour = COLOURS[corner]
+        magnitude.semilogx(data["frequency"], data["mag1"], color=colour, linestyle="-")
+        magnitude.semilogx(data["frequency"], data["mag2"], color=colour, linestyle="--")
+        phase.semilogx(data["frequency"], data["phase1"], color=colour, linestyle="-")
+        phase.semilogx(data["frequency"], data["phase2"], color=colour, linestyle="--")
+        error.semilogx(data["frequency"], data["error2"], color=colour, linestyle="--")
+    tt = responses["tt"]
+    ideal = -4 * np.degrees(np.arctan(tt["frequency"] / tt["f0"]))
+    phase.semilogx(tt["frequency"], ideal, color="tab:green", linestyle=":", linewidth=2)
+    phase.semilogx(tt["frequency"], ideal + 180, color="tab:green", linestyle=":", linewidth=2)
+    for axes in (magnitude, phase, error):
+        axes.axvline(F0, color="grey", linestyle=":", linewidth=1)
+        axes.grid(True, which="both", linewidth=0.3)
+    error.axvspan(SPLIT_STOP, 10e6, color="grey", alpha=0.15, linewidth=0)
+    for limit in (-EQ_PHASE_LIMIT, EQ_PHASE_LIMIT):
+        error.axhline(limit, color="grey", linestyle="-.", linewidth=1)
+    error.set_ylim(-2 * EQ_PHASE_LIMIT, EQ_PHASE_LIMIT)
+    phase.set_yticks(range(-360, 361, 90))
+    magnitude.set_ylabel(f"Magnitude against {IIN} (dB)")
+    phase.set_ylabel(f"Phase against {IIN} (deg)")
+    error.set_ylabel(f"{IEQ2} less ideal (deg)")
+    error.set_xlabel("Frequency (Hz)")
+    error.set_xlim(10e3, 10e6)
+    corners = [Line2D([], [], color=COLOURS[corner], label=corner_label(data, corner)) for corner, data in responses.items()]
+    outputs = [Line2D([], [], color="grey", linestyle="-", label=IEQ1),
+               Line2D([], [], color="grey", linestyle="--", label=IEQ2),
+               Line2D([], [], color="tab:green", linestyle=":", linewidth=2,
+                      label=r"ideal, tt: $-4\,\arctan(f/f_0)$, and 180 deg above it")]
+    magnitude.legend(handles=corners + outputs, loc="lower left", ncol=2, fontsize=9)
+    magnitude.set_title("Equalizer outputs, order high, at the trim code chosen by eq_ac")
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+    plt.close(figure)
 
 
 def corner_label(data, corner):
@@ -372,6 +445,10 @@ def main():
                     responses = load_ac(arguments.runs)
                 (plot_response if plot == "response" else plot_split)(responses, target)
                 source = sources(responses)
+            elif plot == "eq_response":
+                responses_eq = load_eq_ac(arguments.runs)
+                plot_eq_response(responses_eq, target)
+                source = sources(responses_eq)
             elif plot == "wake":
                 source = plot_wake(arguments.runs, target)
             elif plot == "trim":

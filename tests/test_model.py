@@ -5,8 +5,10 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
+from model import blocks
+from model.bench import circuit_mismatch_db
 from model.gradient import centroid, effect
-from model.section import (Follower, f0, ideal, mismatch_db, output_noise, response, ripple_db, split_deg,
+from model.section import (Follower, Line, f0, ideal, mismatch_db, output_noise, response, ripple_db, split_deg,
                            worst)
 
 F0 = 1.32e6
@@ -118,6 +120,153 @@ def test_bias_noise_at_x_passes_like_the_input():
     noise1, noise2 = output_noise(noisy, frequency=F0)
     assert noise1 == pytest.approx(1e-9, rel=1e-4)
     assert noise2 == pytest.approx(1e-9, rel=1e-4)
+
+
+# G2 LINE
+def with_finite_amplifier(section, ro=150.0):
+    return replace(section, amplifier=replace(section.amplifier, gm=section.amplifier.beta / ro, ro=ro))
+
+
+def test_g2_line_acts_as_a_complex_output_admittance():
+    # With the line, g2 = s Cg Vo / (G + s (Cl + Cg2)), so Vo sees 1/ro less (gm2 + s Cv) times that,
+    # which a section with that complex Ro and no line must reproduce.
+    section = with_finite_amplifier(ideal(F0))
+    gate = dict(gm2=1 / 150.0, c_vo_g2=0.3e-12, c_g2_vo=0.4e-12, c_g2=0.45e-12)
+    line = Line(conductance=120e-6, capacitance=10e-12)
+    lined = replace(section, amplifier=replace(section.amplifier, **gate), g2_line=line)
+    for f in (100e3, F0, 5e6):
+        s = 2j * np.pi * f
+        follow = s * gate["c_g2_vo"] / (line.conductance + s * (line.capacitance + gate["c_g2"]))
+        admittance = 1 / section.amplifier.ro - (gate["gm2"] + s * gate["c_vo_g2"]) * follow
+        equivalent = replace(section, amplifier=replace(section.amplifier, ro=1 / admittance))
+        assert np.allclose(response(lined, f), response(equivalent, f), rtol=1e-9, atol=1e-12)
+
+
+def test_g2_line_raises_the_effective_beta():
+    section = with_finite_amplifier(ideal(F0))
+    gate = dict(gm2=1 / 150.0, c_g2_vo=0.4e-12, c_g2=0.45e-12)
+    lined = replace(section, amplifier=replace(section.amplifier, **gate),
+                    g2_line=Line(conductance=120e-6, capacitance=10e-12))
+    held = replace(lined, g2_line=None)
+    stiff = replace(lined, g2_line=Line(conductance=1e6, capacitance=0))
+    assert mismatch_db(stiff) == pytest.approx(mismatch_db(held), abs=1e-6)
+    assert abs(mismatch_db(lined) - mismatch_db(held)) > 0.02
+
+
+def test_g2_line_noise_reaches_the_outputs_only_with_its_line():
+    section = with_finite_amplifier(ideal(F0))
+    gate = dict(gm2=1 / 150.0, c_g2_vo=0.4e-12, c_g2=0.45e-12)
+    quiet = replace(section, amplifier=replace(section.amplifier, **gate),
+                    g2_line=Line(conductance=120e-6, capacitance=10e-12))
+    noisy = replace(quiet, g2_line=replace(quiet.g2_line, noise=1e-9))
+    assert output_noise(noisy)[0] > 2 * output_noise(quiet)[0]
+
+
+def test_follower_input_with_a_resistance_across_its_inductance():
+    inductance, frequency = 1e-6, 1e6
+    r_l = 2 * np.pi * frequency * inductance
+    follower = Follower(r_in=20, l_in=inductance, gain=1, pole_hz=np.inf, r_l=r_l)
+    assert follower.z_in(frequency) == pytest.approx(20 + r_l * (1 + 1j) / 2)
+    assert follower.z_in(0) == 20
+    bare = replace(follower, r_l=np.inf)
+    assert bare.z_in(frequency) == pytest.approx(20 + 1j * r_l)
+
+
+# BLOCK FIGURES
+def echoed(values):
+    """Figures as the block decks echo them, from complex values by name."""
+    figures = {}
+    for name, value in values.items():
+        figures[f"{name}_re"] = value.real
+        figures[f"{name}_im"] = value.imag
+    return figures
+
+
+def test_follower_fit_recovers_its_input_and_pole():
+    known = Follower(r_in=18.0, l_in=1.5e-6, gain=0.993, pole_hz=130e6, r_l=280.0)
+    values = {}
+    for label, frequency in (("low", blocks.F_LOW), ("mid", blocks.F_MID)):
+        values[f"z1_{label}_0"] = known.z_in(frequency) if label == "mid" else complex(known.r_in, 0)
+        values[f"a1_{label}_0"] = known.a_i(frequency) if label == "mid" else complex(known.gain, 0)
+    fitted = blocks.follower_from(echoed(values), "1")
+    assert fitted.l_in == pytest.approx(known.l_in, rel=1e-9)
+    assert fitted.r_l == pytest.approx(known.r_l, rel=1e-9)
+    assert fitted.pole_hz == pytest.approx(known.pole_hz, rel=1e-9)
+    assert fitted.z_in(5e6) == pytest.approx(known.z_in(5e6), rel=1e-9)
+
+
+def test_follower_fit_keeps_an_inverting_sign():
+    values = {"z1_low_0": 18 + 0j, "z1_mid_0": 18 + 12j, "a1_low_0": -0.99 + 0j,
+              "a1_mid_0": -0.99 * np.exp(-0.01j)}
+    fitted = blocks.follower_from(echoed(values), "1")
+    assert fitted.gain == pytest.approx(-0.99)
+    assert fitted.pole_hz == pytest.approx(blocks.F_MID / np.tan(0.01), rel=1e-9)
+
+
+def test_lines_from_their_admittances():
+    w = 2 * np.pi * blocks.F_MID
+    conductance, capacitance = 120e-6, 9.9e-12
+    values = {"zg2_low_0": 1 / complex(conductance, 2 * np.pi * blocks.F_LOW * capacitance),
+              "zg2_mid_0": 1 / complex(conductance, w * capacitance),
+              "yfeed_low_0": complex(4e-9, 2 * np.pi * blocks.F_LOW * 0.1e-12),
+              "yfeed_mid_0": complex(4e-9, w * 0.1e-12)}
+    figures = echoed(values)
+    line = blocks.g2_line_from(figures, noise_voltage=1e-8)
+    assert (line.conductance, line.capacitance) == pytest.approx((conductance, capacitance))
+    assert line.noise == pytest.approx(1e-8 * abs(complex(conductance, w * capacitance)))
+    feed = blocks.feed_line_from(figures, noise=2e-13)
+    assert (feed.conductance, feed.capacitance, feed.noise) == pytest.approx((4e-9, 0.1e-12, 2e-13))
+
+
+def test_amplifier_gate_terms_from_its_admittances():
+    w = 2 * np.pi * blocks.F_MID
+    values = {}
+    for label in ("low", "mid"):
+        s = 1j * (w if label == "mid" else 2 * np.pi * blocks.F_LOW)
+        matrix = {("x", "x"): s * 440e-15, ("vo", "x"): -s * 39e-15, ("g2", "x"): -s * 1.4e-15,
+                  ("x", "vo"): 6.1e-3 - s * 154e-15, ("vo", "vo"): 6.2e-3 + s * 430e-15,
+                  ("g2", "vo"): -6.13e-3 - s * 284e-15,
+                  ("x", "g2"): -s * 1.4e-15, ("vo", "g2"): -s * 399e-15, ("g2", "g2"): s * 438e-15}
+        for (drive, pin), value in matrix.items():
+            values[f"y{drive}_{pin}_{label}_0"] = value
+    amplifier = blocks.amplifier_from(echoed(values))
+    assert amplifier.gm2 == pytest.approx(6.13e-3)
+    assert amplifier.c_vo_g2 == pytest.approx(284e-15)
+    assert amplifier.c_g2_vo == pytest.approx(399e-15)
+    assert amplifier.c_g2 == pytest.approx(438e-15)
+    assert amplifier.c_x_g2 == pytest.approx(1.4e-15)
+    assert amplifier.c_miller == pytest.approx(39e-15)
+
+
+def test_levels_become_deck_parameters():
+    lines = blocks.level_lines({"x": 0.7479, "g2": 1.4406, "r2": 8702.0, "vo_offset": -0.05})
+    assert lines.splitlines() == [".param x_level=0.7479", ".param g2_level=1.4406", ".param r2_value=8702"]
+    assert "r2_value" not in blocks.level_lines({"x": 0.7479, "g2": 1.4406})
+
+
+# WHOLE-CIRCUIT RESPONSE
+def write_response(path, frequencies, h1, h2):
+    rows = np.column_stack([frequencies, h1.real, h1.imag, frequencies, h2.real, h2.imag])
+    np.savetxt(path / "response.dat", rows)
+
+
+def test_circuit_mismatch_in_both_orders(tmp_path):
+    grid = np.geomspace(10e3, 10e6, 301)
+    for ratio in (0.9, 1 / 0.9):
+        write_response(tmp_path, grid, -ratio * np.ones(grid.size, complex), np.ones(grid.size, complex))
+        assert circuit_mismatch_db(tmp_path, F0) == pytest.approx(20 * np.log10(ratio), abs=1e-9)
+
+
+def test_circuit_mismatch_fails_on_a_missing_or_garbled_response(tmp_path):
+    with pytest.raises(blocks.SimulationError):
+        circuit_mismatch_db(tmp_path, F0)
+    (tmp_path / "response.dat").write_text("1e4 0.9 0.0 1e4\n")
+    with pytest.raises(blocks.SimulationError):
+        circuit_mismatch_db(tmp_path, F0)
+    grid = np.geomspace(10e3, 1e6, 51)
+    write_response(tmp_path, grid, np.ones(grid.size, complex), np.ones(grid.size, complex))
+    with pytest.raises(blocks.SimulationError):
+        circuit_mismatch_db(tmp_path, F0)
 
 
 # CAPACITANCE GRADIENT

@@ -19,7 +19,7 @@ Xpbias pbias pbias vbias vbias sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1
 * positive at dc for negative feedback). A whole-circuit bench reuses it by instantiating
 * follower_core with these two sources in place of follower and running the same three lines.
 Vmain vmain 0 {vdd}
-Xdut in out 0 0 nbias pbias vmain 0 drive gate follower_core
+Xdut in out out 0 holdb holdb 0 0 0 nbias pbias vmain 0 drive gate follower_core
 Vprobe gate drive dc 0 ac 0
 Iprobe 0 drive dc 0 ac 0
 
@@ -36,7 +36,7 @@ Xload load load 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58
 
 * HOLD ASSERTED
 Vheld vheld 0 {vdd}
-Xheld inheld outheld vheld 0 nbias pbias vheld 0 loopheld loopheld follower_core
+Xheld inheld outheld outheld vheld holdbheld holdbheld vheld 0 0 nbias pbias vheld 0 loopheld loopheld follower_core
 Iinheld 0 netheld dc 0 ac 1
 Rnetheld netheld returnheld 12k
 Cnetheld netheld returnheld {cin}
@@ -48,7 +48,7 @@ Xloadheld loadheld loadheld 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=
 * POWER-DOWN
 * pbias at vdd and nbias at vss, as the bias block drives them in power-down. hold stays low.
 Voff voff 0 {vdd}
-Xoff inoff outoff 0 voff 0 voff voff 0 loopoff loopoff follower_core
+Xoff inoff outoff outoff 0 holdboff holdboff 0 0 voff 0 voff voff 0 loopoff loopoff follower_core
 Rnetoff inoff returnoff 12k
 Cnetoff inoff returnoff {cin}
 Cblockoff returnoff 0 1

@@ -13,7 +13,7 @@ Xpbias pbias pbias vbias vbias sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1
 * FOLLOWER
 * hold and pd low; drive and gate on one net
 Vmain vmain 0 {vdd}
-Xdut in out 0 0 nbias pbias vmain 0 loop loop follower_core
+Xdut in out out 0 holdb holdb 0 0 0 nbias pbias vmain 0 loop loop follower_core
 
 * INPUT NETWORK
 * 12k and cin to an ac ground that is open at dc, so the follower sets its own input level.

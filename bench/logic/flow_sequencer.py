@@ -8,9 +8,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-DESIGN = ROOT / "flow" / "sequencer"
+DESIGNS = ("sequencer", "sequencer_eq")
+SHARED = ROOT / "flow" / "sequencer"  # the timing session serves both designs
 PLATFORM = "sky130hd"
-NICKNAME = "sequencer"
 VARIANT = "base"
 CORNERS = ("slow", "fast")
 NUM_CORES = 2
@@ -22,8 +22,14 @@ class FlowError(Exception):
     pass
 
 
-def stage_folder(work, kind):
-    return work / kind / PLATFORM / NICKNAME / VARIANT
+def design_folder(design):
+    if design not in DESIGNS:
+        raise FlowError(f"unknown design {design}, not one of {', '.join(DESIGNS)}")
+    return ROOT / "flow" / design
+
+
+def stage_folder(work, kind, design="sequencer"):
+    return work / kind / PLATFORM / design / VARIANT
 
 
 def read_report(path):
@@ -66,10 +72,10 @@ def flow_environment():
     return environment
 
 
-def make_command(flow_home, tools, work, *targets):
+def make_command(flow_home, tools, work, design, *targets):
     return [
         tools["make"], "--no-print-directory", "-f", str(flow_home / "Makefile"),
-        f"DESIGN_CONFIG={DESIGN / 'config.mk'}",
+        f"DESIGN_CONFIG={design_folder(design) / 'config.mk'}",
         f"WORK_HOME={work}",
         f"FLOW_VARIANT={VARIANT}",
         f"NUM_CORES={NUM_CORES}",
@@ -80,12 +86,12 @@ def make_command(flow_home, tools, work, *targets):
 
 
 # FLOW
-def run_flow(flow_home, tools, work):
+def run_flow(flow_home, tools, work, design="sequencer"):
     for folder in ORFS_FOLDERS:
         shutil.rmtree(work / folder, ignore_errors=True)
     log = work / "flow.log"
     with log.open("w") as stream:
-        result = subprocess.run(make_command(flow_home, tools, work), cwd=work,
+        result = subprocess.run(make_command(flow_home, tools, work, design), cwd=work,
                                 env=flow_environment(), stdout=stream,
                                 stderr=subprocess.STDOUT)
     if result.returncode != 0:
@@ -93,9 +99,9 @@ def run_flow(flow_home, tools, work):
                         + tail(log))
 
 
-def corner_liberty(flow_home, tools, work):
+def corner_liberty(flow_home, tools, work, design):
     names = [f"{corner.upper()}_LIB_FILES" for corner in CORNERS]
-    result = subprocess.run(make_command(flow_home, tools, work, *(f"print-{name}" for name in names)),
+    result = subprocess.run(make_command(flow_home, tools, work, design, *(f"print-{name}" for name in names)),
                             cwd=work, env=flow_environment(), capture_output=True, text=True)
     if result.returncode != 0:
         raise FlowError(f"cannot read the corner Liberty from the flow:\n{result.stderr}")
@@ -109,22 +115,22 @@ def corner_liberty(flow_home, tools, work):
 
 
 # CORNER TIMING
-def run_corner_timing(flow_home, tools, work):
-    results = stage_folder(work, "results")
-    reports = stage_folder(work, "reports")
+def run_corner_timing(flow_home, tools, work, design="sequencer"):
+    results = stage_folder(work, "results", design)
+    reports = stage_folder(work, "reports", design)
     for name in ("6_final.odb", "6_final.spef"):
         if not (results / name).is_file():
             raise FlowError(f"the flow left no {results / name}")
-    for corner, liberty in corner_liberty(flow_home, tools, work).items():
+    for corner, liberty in corner_liberty(flow_home, tools, work, design).items():
         environment = flow_environment()
         environment.update(CORNER_LIBERTY=liberty,
                            FINAL_ODB=str(results / "6_final.odb"),
                            FINAL_SPEF=str(results / "6_final.spef"),
-                           SEQUENCER_SDC=str(DESIGN / "constraint.sdc"))
+                           SEQUENCER_SDC=str(design_folder(design) / "constraint.sdc"))
         report = reports / f"6_slack_{corner}.rpt"
         with report.open("w") as stream:
             result = subprocess.run([tools["openroad"], "-exit", "-no_init", "-threads", "1",
-                                     str(DESIGN / "corner_slack.tcl")],
+                                     str(SHARED / "corner_slack.tcl")],
                                     cwd=work, env=environment, stdout=stream,
                                     stderr=subprocess.STDOUT)
         if result.returncode != 0:
@@ -133,11 +139,11 @@ def run_corner_timing(flow_home, tools, work):
 
 
 # FIGURES
-def worst_slack(work, check):
+def worst_slack(work, check, design="sequencer"):
     side = {"setup": "max", "hold": "min"}[check]
     slacks = {}
     for corner in CORNERS:
-        report = stage_folder(work, "reports") / f"6_slack_{corner}.rpt"
+        report = stage_folder(work, "reports", design) / f"6_slack_{corner}.rpt"
         text = read_report(report)
         errors = re.findall(r"^\[ERROR.*$", text, re.MULTILINE)
         if errors:
@@ -152,8 +158,8 @@ def worst_slack(work, check):
     return slacks[corner], corner
 
 
-def route_violations(work):
-    log = stage_folder(work, "logs") / "5_2_route.log"
+def route_violations(work, design="sequencer"):
+    log = stage_folder(work, "logs", design) / "5_2_route.log"
     text = read_report(log)
     counts = list(re.finditer(r"Number of violations = (\d+)\.", text))
     if not counts:
@@ -164,7 +170,7 @@ def route_violations(work):
     violations = int(last.group(1))
 
     # The router's own report must list the same count
-    drc = stage_folder(work, "reports") / "5_route_drc.rpt"
+    drc = stage_folder(work, "reports", design) / "5_route_drc.rpt"
     if not drc.is_file():
         raise FlowError(f"missing report {drc}")
     listed = len(re.findall(r"^violation type:", drc.read_text(errors="replace"), re.MULTILINE))
@@ -175,24 +181,29 @@ def route_violations(work):
 
 def main():
     parser = argparse.ArgumentParser(
-        description="Run the sequencer through the OpenROAD flow and print its timing and routing figures.")
+        description="Run a sequencer through the OpenROAD flow and print its timing and routing figures.")
     parser.add_argument("work", nargs="?", type=Path,
-                        help="work folder (default: $SIGNOFF_DIR, else build/flow)")
+                        help="work folder (default: $SIGNOFF_DIR, else build/flow for the sequencer "
+                             "and build/flow_DESIGN for another design)")
+    parser.add_argument("--design", default="sequencer", choices=DESIGNS,
+                        help="flow/DESIGN holds its configuration (default: sequencer)")
     parser.add_argument("--reports-only", action="store_true",
                         help="read the figures from an earlier run in the work folder")
     arguments = parser.parse_args()
-    work = arguments.work or Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow")
+    design = arguments.design
+    default = ROOT / "build" / ("flow" if design == "sequencer" else f"flow_{design}")
+    work = arguments.work or Path(os.environ.get("SIGNOFF_DIR") or default)
     work = work.resolve()
 
     try:
         if not arguments.reports_only:
             work.mkdir(parents=True, exist_ok=True)
             flow_home, tools = find_tools()
-            run_flow(flow_home, tools, work)
-            run_corner_timing(flow_home, tools, work)
-        setup, setup_corner = worst_slack(work, "setup")
-        hold, hold_corner = worst_slack(work, "hold")
-        violations = route_violations(work)
+            run_flow(flow_home, tools, work, design)
+            run_corner_timing(flow_home, tools, work, design)
+        setup, setup_corner = worst_slack(work, "setup", design)
+        hold, hold_corner = worst_slack(work, "hold", design)
+        violations = route_violations(work, design)
     except FlowError as error:
         print(f"flow_sequencer: {error}", file=sys.stderr)
         return 1

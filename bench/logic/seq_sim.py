@@ -10,6 +10,7 @@ import flow_sequencer
 ROOT = Path(__file__).resolve().parents[2]
 LOGIC = ROOT / "bench/logic"
 RTL = ROOT / "rtl/sequencer.sv"
+RTL_SOURCES = {"sequencer": [RTL], "sequencer_eq": [RTL, ROOT / "rtl/sequencer_eq.sv"]}
 VIEW = ROOT / "rtl/impart_shift.sv"
 LEF = ROOT / "build/lef/impart_shift.lef"
 CELL_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
@@ -35,11 +36,11 @@ def work_folder(name):
     return folder
 
 
-def check_setup():
+def check_setup(design="sequencer"):
     missing = [tool for tool in TOOLS if shutil.which(tool) is None]
     if missing:
         raise BenchError(f"not on PATH: {', '.join(missing)}")
-    for path in [RTL, VIEW, *CELL_SOURCES]:
+    for path in [*RTL_SOURCES[design], VIEW, *CELL_SOURCES]:
         if not path.is_file():
             raise BenchError(f"missing {path}")
 
@@ -59,27 +60,27 @@ def run(command, folder, log, env=None):
 
 
 # ROUTED NETLIST
-def route(work):
-    """Run the sequencer's OpenROAD flow in the work folder and return the routed netlist."""
+def route(work, design="sequencer"):
+    """Run the design's OpenROAD flow in the work folder and return the routed netlist."""
     folder = (work / "flow").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
         flow_home, tools = flow_sequencer.find_tools()
-        flow_sequencer.run_flow(flow_home, tools, folder)
+        flow_sequencer.run_flow(flow_home, tools, folder, design)
     except flow_sequencer.FlowError as error:
         raise BenchError(str(error))
 
-    netlist = flow_sequencer.stage_folder(folder, "results") / "6_final.v"
-    if not netlist.is_file() or not re.search(r"^module sequencer\b", netlist.read_text(), re.M):
-        raise BenchError(f"the flow wrote no sequencer module to {netlist}")
-    check_cell_models(netlist)
+    netlist = flow_sequencer.stage_folder(folder, "results", design) / "6_final.v"
+    if not netlist.is_file() or not re.search(rf"^module {design}\b", netlist.read_text(), re.M):
+        raise BenchError(f"the flow wrote no {design} module to {netlist}")
+    check_cell_models(netlist, design)
     return netlist
 
 
-def check_cell_models(netlist):
+def check_cell_models(netlist, design="sequencer"):
     """Fail on any cell of the netlist that the kit's Verilog does not model."""
     text = re.sub(r"//.*|/\*.*?\*/", "", netlist.read_text(), flags=re.S)
-    body = re.search(r"^module sequencer\b.*?\);(.*)^endmodule", text, re.S | re.M)
+    body = re.search(rf"^module {design}\b.*?\);(.*)^endmodule", text, re.S | re.M)
     if not body:
         raise BenchError(f"cannot read the module body of {netlist}")
     declarations = {"input", "output", "inout", "wire", "assign"}
@@ -94,9 +95,9 @@ def check_cell_models(netlist):
 
 
 # SIMULATION
-def views(netlist):
+def views(netlist, design="sequencer"):
     """The RTL and the routed netlist, each with its sources and defines."""
-    return [("RTL", [RTL], []), ("routed netlist", [netlist, *CELL_SOURCES], GATE_DEFINES)]
+    return [("RTL", RTL_SOURCES[design], []), ("routed netlist", [netlist, *CELL_SOURCES], GATE_DEFINES)]
 
 
 def compile_bench(work, testbench, view, sources, defines):

@@ -4,14 +4,17 @@ Rref# ibias# 0 10meg
 Xbias# ibias# vdd pd# g2# xq# nbias# pbias# feed# vdd 0 bias
 Vfeed# feed# feedload# 0
 Rfeed# feedload# 0 200k
-Cg2# g2# 0 1p
+Ifeed# 0 feedload# dc 0 ac 0
+* g2 carries no M2 gate here, because the model stamps the gate from the amplifier bench. Ig2
+* drives the line at AC for its own admittance.
+Ig2# 0 g2# dc 0 ac 0
 Hfeed# nfeed# 0 Vfeed# 1
 
 * BOTH FOLLOWERS
 * Each input sees 12 kOhm and 10 pF to an AC ground that is open at DC, near the network's
 * impedance at cf1 and cf2, and each output a diode-connected mirror input.
-Xf1# in1# out1# 0 pd# nbias# pbias# vdd 0 loop1# loop1# follower_core
-Xf2# in2# out2# 0 pd# nbias# pbias# vdd 0 loop2# loop2# follower_core
+Xf1# in1# out1# out1# 0 holdb1# holdb1# 0 0 pd# nbias# pbias# vdd 0 loop1# loop1# follower_core
+Xf2# in2# out2# out2# 0 holdb2# holdb2# 0 0 pd# nbias# pbias# vdd 0 loop2# loop2# follower_core
 Iin1# 0 net1# dc 0 ac 0
 Rnet1# net1# return1# 12k
 Cnet1# net1# return1# 10p

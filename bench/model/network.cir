@@ -1,8 +1,6 @@
 * FOLLOWER LEVEL
-Icf# vdd cf# 18u
-XMcf# cf# cf# 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Ccf# cf# 0 1
-Elvl# lvl# 0 cf# 0 1
+* The followers' input level at the corner, from the follower bench, as in amp.cir.
+Vlvl# lvl# 0 {x_level}
 
 * PORTS, EACH HELD AT THE FOLLOWER LEVEL AND DRIVEN IN TURN
 * The ports are driven by ideal sources on purpose: the model needs the block's short-circuit

@@ -1,0 +1,65 @@
+.subckt drive lout1 lout2 x2 vdd vss
+
+* OUTPUT LOADS
+* Copies of the bench's output load, so S1's followers keep the output level they have in impart_shift.
+Xload1 lout1 lout1 vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+Xload2 lout2 lout2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* SINK AND FOLD
+* out2 carries R2's DC on top of out1's bias, so k1 and k2 differ. The 15/16 of the pfet fold sets
+* k1/k2 = 1.067, the middle of Ib2/Ib1 over the corners (1.050 to 1.087), and leaves -0.9 to +1.1 uA
+* in X2. The ratio must follow if R2's DC in S1 changes.
+* The two nfet outputs are the same device on the same cascode bias, so their width and Vds errors
+* against the loads are common to both paths and cancel in X2's DC.
+Xsink sinks lout1 vss vss sky130_fd_pr__nfet_01v8 W=5.9 L=1 nf=1 ad=1.711 as=1.711 pd=12.38 ps=12.38 ; 5.9 of the load's 10 um, so k1 + k2 is near 1.1
+Xsinkc x2 vbn sinks vss sky130_fd_pr__nfet_01v8 W=22.5 L=0.5 nf=9 ad=3.625 as=3.625 pd=27.9 ps=27.9 ; wide for a low Vgs
+Xfold folds lout2 vss vss sky130_fd_pr__nfet_01v8 W=5.9 L=1 nf=1 ad=1.711 as=1.711 pd=12.38 ps=12.38
+Xfoldc pg vbn folds vss sky130_fd_pr__nfet_01v8 W=22.5 L=0.5 nf=9 ad=3.625 as=3.625 pd=27.9 ps=27.9
+
+* PFET FOLD
+* At ss_cold pg sits only 0.51 V above vss, and that is all the fold and its cascode have, so the
+* mirror runs at L=0.35 and near weak inversion for a low Vsg. The input is a low-voltage cascode diode,
+* which gives both bottom devices the same Vsd.
+Xpdiode pds pg vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=0.35 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22 ; 16 units
+Xpdiodec pg vbp pds vdd sky130_fd_pr__pfet_01v8 W=32 L=0.25 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+Xsource sources pg vdd vdd sky130_fd_pr__pfet_01v8 W=120 L=0.35 nf=15 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; 15 units
+Xsourcec x2 vbp sources vdd sky130_fd_pr__pfet_01v8 W=30 L=0.25 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64 ; L=0.25: low Vsg, and less DIBL between pg and X2 than L=0.15
+
+* CASCODE BIAS
+* Both lines are taken from lout2, so the drive needs no bias pin and draws nothing while S1's on-chip
+* switches are open. Each line is a diode over a triode device on the same gate, which holds the
+* cascoded devices about 0.3 V above their rail and follows the thresholds over the corners.
+* vbn must not come from pg: the fold's cascode would then have a stable state with no current.
+Xbpsink vbp lout2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2.5 uA at tt
+Xbpb vbp vbp vbpa vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the pfet cascodes' density
+Xbpa vbpa vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; triode, sets the pfet outputs' Vsd
+Xbnsa vbnm vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copy of the vbp stack
+Xbnsb vbn vbp vbnm vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbnb vbn vbn vbna vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; the nfet cascodes' density
+Xbna vbna vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; triode, sets the nfet outputs' Vds
+
+* SOURCE COPY
+Xcopy x2 vss source_copy
+
+* WIRING ESTIMATE
+Cwire_lout1 lout1 vss 10f
+Cwire_lout2 lout2 vss 10f
+Cwire_pg pg vss 20f     ; across the pfet array to the fold
+Cwire_pds pds vss 10f
+Cwire_sources sources vss 10f
+Cwire_sinks sinks vss 5f
+Cwire_folds folds vss 5f
+Cwire_vbn vbn vss 15f
+Cwire_vbp vbp vss 15f
+.ends drive
+
+* The bench's source rebuilt at S2's input. The MIM brings X2 to 0.5 pF at tt together with the mirror
+* outputs and the 30 fF route to S2, which the level above carries. Unlike the bench's source, the copy
+* follows the kit's resistor and MIM corners.
+.subckt source_copy x vss
+XR0 x r1 vss sky130_fd_pr__res_high_po_0p35 l=49.3
+XR1 r1 r2 vss sky130_fd_pr__res_high_po_0p35 l=49.3
+XR2 r2 r3 vss sky130_fd_pr__res_high_po_0p35 l=49.3
+XR3 r3 vss vss sky130_fd_pr__res_high_po_0p35 l=49.3
+XC x vss sky130_fd_pr__cap_mim_m3_1 w=14.75 l=14.75 mult=1
+.ends source_copy

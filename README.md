@@ -136,6 +136,49 @@ The input signal itself draws a supply current at f0, because M1's current follo
 |---|---|
 | ![follower_core](doc/follower_layout.png) | ![bias](doc/bias_layout.png) |
 
+## Second-order equalizer
+
+impart_shift_eq (circuit/impart_shift_eq.spice) cascades two first-order sections built from the same drawn cells, so that its outputs are the all-pass squared: ieq2 = H^2 iin and ieq1 = -H^2 iin, with H = (1 - s tau)/(1 + s tau).
+ieq2 lags the input by 4 atan(f/f0) and passes -180 deg at f0, with a flat magnitude (Mohan and Chaturvedi, "Current-mode active-C phase equalizers operated at low voltage", the cascade of first-order sections).
+A pin `order` selects the mode: with order low it is the first-order shifter on iap1 and iap2 with the second section off, and with order high it is the second-order equalizer on ieq1 and ieq2.
+impart_shift is unchanged in function and keeps its sign-off; the equalizer is not drawn yet, and its benches simulate the drawn cells as extracted, with the inter-stage drive and the reference from their schematics.
+
+```
+ ibias --> [reference] --10 uA (en1)--> S1's bias     --10 uA (en2)--> S2's bias
+ iin --> [S1] --out1 = Ib1 - H iin--+--> pin iap1 (order low)
+              |                     +--> on-chip load --> nfet mirror 5.9/10 sinks from X2      (order high)
+              --out2 = Ib2 + H iin--+--> pin iap2 (order low)
+                                    +--> on-chip load --> nfet mirror, 16:15 pfet fold, sources into X2
+         X2: 1.1 H iin, 200 kOhm of poly and a MIM to vss (source copy, 0.5 pF in all)
+         [S2] --> ieq1 = -H^2 iin, ieq2 = H^2 iin                                              (order high)
+ clk, rst_n, wake, order --> [sequencer_eq] --> en1, en2, hold, pin1, dump1, load1, pin2, dump2 ; ready
+```
+
+Each follower now has three output switches with their own gates: to its pin, to its dump load and to an on-chip load.
+In order high S1's outputs go to the on-chip loads from en onwards, and the drive feeds X2 from cascoded mirrors of both, so that the two outputs' bias currents cancel open loop; the fold's 16:15 ratio also takes out the current that S1's R2 carries, which makes the outputs' DC differ by 5 to 8 uA.
+The ibias pin's current enters a unit diode in the reference block, and each section's bias block takes a gated 10 uA copy, so that both sections settle side by side after wake.
+The sequencer is the same RTL with its order logic switched on by a parameter: order has its own two-flop synchronizer, and a change of order while awake drops ready and restarts the full count in the new mode.
+
+| Pin | Direction | Function |
+|---|---|---|
+| iin, iap1, iap2, ibias, t0 to t3, clk, rst_n, wake, ready, vdd, vss | | as impart_shift's |
+| order | digital in, vdd levels | low: first order on iap1 and iap2; high: second order on ieq1 and ieq2 |
+| ieq1, ieq2 | current out, into a diode-connected NMOS | -H^2 iin and H^2 iin on their bias in order high; no current in order low |
+
+| Control | order low | order high |
+|---|---|---|
+| en1, en2 | en, low | en, en |
+| S1's switches | dump during hold, then pin | on-chip load from en onwards |
+| S2's switches | dump | dump during hold, then pin |
+| iap1, iap2 | signal | no current |
+| ieq1, ieq2 | no current | signal |
+
+signoff/equalizer.toml includes the locked equalizer.limits.toml and adds the project's own rows: X2's shunt conductance and capacitance with the drive in place, the drive's phase, the mirrors' margin over saturation, S2's R1 current at 3 sigma over 30 mismatch samples, S2's follower phase margins in circuit, start-up with order high, S2's f0 against S1's, and the equalizer sequencer's logic, timing and routing rows.
+The wake, order-change and start-up benches run the macro alone and take its settled state from an enabled equalizer in a deck of its own (bench/eq/settle.py with bench/eq/settled.sp).
+
+<!-- BEGIN eq table -->
+<!-- END eq table -->
+
 ## Pins
 
 The macro is 556.79 by 589.645 um, its origin at the lower-left corner. Layers and places are those of build/lef/impart_shift.lef, which `make` writes with the GDS.
@@ -168,16 +211,16 @@ While hold is high, switches also bypass the resistors of the followers' bias-li
 
 | Path | Contents |
 |---|---|
-| circuit/ | one block a file: amp, network, follower, bias, and the levels above, shifter and impart_shift; the sequencer's transistor netlist is generated into build/sequencer/ |
+| circuit/ | one block a file: amp, network, follower, bias, the equalizer's inter-stage drive (drive) and reference (reference), and the levels above, shifter, impart_shift and impart_shift_eq; the sequencers' transistor netlists are generated into build/sequencer/ and build/sequencer_eq/ |
 | layout/ | Magic scripts of the drawn cells (amp.tcl, network.tcl, follower.tcl for follower_core, bias.tcl), which read their sizes from the schematics and write build/gds/, the macro's top layout (impart_shift.tcl, which also writes build/lef/), and the drawing procedures that they share (lib.tcl) |
-| rtl/ | wake-up sequencer (sequencer.sv) and the macro's view for digital simulation (impart_shift.sv) |
-| flow/sequencer/ | configuration, constraints and fixed pins of the sequencer's OpenROAD flow |
-| model/ | the section model (section.py), its block benches (blocks.py), the model bench, the yield estimate, distortion, the bound on a gradient between C1 and C2 (gradient.py) and the records |
+| rtl/ | wake-up sequencer with its order logic under a parameter (sequencer.sv), the equalizer's instance of it (sequencer_eq.sv) and the macro's view for digital simulation (impart_shift.sv) |
+| flow/sequencer/, flow/sequencer_eq/ | configuration, constraints and fixed pins of each sequencer's OpenROAD flow |
+| model/ | the section model (section.py), its block benches (blocks.py), the model bench, the equalizer's cascade model and its bench (equalizer.py, eq_bench.py), the yield estimate, distortion, the bound on a gradient between C1 and C2 (gradient.py) and the records |
 | scripts/ | the SPICE writer of the routed sequencer, the macro's LVS schematic, Magic's antenna check, the finger merger of the extractions, the datasheet's tables and plots, the layout pictures |
-| bench/ | ngspice decks for every row (ac, match, tran, power, pd, wake, noise, psrr, stab, startup, and the whole macro's macro), the design-review runs (dr2_pd, dr3_op, thd_split), post scripts, block benches in bench/blocks, the model's block circuits in bench/model, the sequencer's and the macro view's testbenches and the flow script in bench/logic |
+| bench/ | ngspice decks for every row (ac, match, tran, power, pd, wake, noise, psrr, stab, startup, and the whole macro's macro), the equalizer's in bench/eq with its settling bench (settle.py), the design-review runs (dr2_pd, dr3_op, thd_split), post scripts, block benches in bench/blocks, the model's block circuits in bench/model, the sequencers' and the macro view's testbenches and the flow script in bench/logic |
 | meas/ | phase, magnitude, THD and settling of sampled waveforms |
 | tests/ | pytest on the measurement code, the model and the sequencer; planted faults in tests/faults |
-| signoff/ | the sign-off configurations (impart_shift, amp, network, follower, bias, macro), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (impart_shift, equalizer, amp, network, follower, bias, macro), the locked limits and the pending list |
 | records/ | configurations for runs outside CI (crossings, design-review operating points) and the model's records in records/model |
 | doc/ | datasheet, design review, design failures, crossings, plots and layout pictures |
 
@@ -189,7 +232,7 @@ Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN m
 
 Two commands do all the set-up on a fresh machine:
 
-- `make table` installs the Python packages, builds everything that `make` builds, runs the whole circuit at typical and writes `doc/results_tt.md`, which is not kept in the repository (`make table CORNER=ss_cold` for another corner).
+- `make table` installs the Python packages, builds everything that `make` builds, runs every bench of signoff/impart_shift.toml and signoff/equalizer.toml at typical with `signoff sim`, side by side on the machine's cores, and writes one table a configuration, `doc/results_impart_shift_tt.md` and `doc/results_equalizer_tt.md`, which are not kept in the repository (`make table CORNER=ss_cold` for another corner, `make table TABLES=equalizer` for one configuration). Each table names which cells ran extracted, and a row held at other corners only says so; the faults and the other corners are left to `signoff run`.
 - `bash .ci/run` installs what is missing, builds everything with `make` and runs the tests with `make check`: pytest, then `signoff run` on the four block configurations and signoff/macro.toml side by side with `make antenna` (logs in build/check/), then on signoff/impart_shift.toml, then it prints `signoff/pending`. On a clean clone of commit b20e0f4 it took 13 min 54 s on 8 cores.
 
 `make` runs the sequencer's OpenROAD flow (about a minute and a half) and keeps its routed GDS, netlist, DEF and parasitics in build/sequencer/ with the transistor netlist typed out from them, draws the four cells and the macro into build/gds/ with the macro's LEF in build/lef/, and writes the macro's LVS schematic (build/lvs/) and its extracted netlist, finger by finger in build/extracted/impart_shift.spice and merged in build/merged/impart_shift.spice, for an integrator's own simulations. None of these is kept in the repository.

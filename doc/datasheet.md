@@ -391,7 +391,7 @@ The planted fault of the macro swaps its two output pins between the gaps beside
 |---|---|---|---|
 | network | 536.8 x 126.8 um | 68,081 um2 | signoff/network.toml |
 | amp | 60.7 x 10.5 um | 635 um2 | signoff/amp.toml |
-| follower_core | 161.6 x 157.0 um | 25,377 um2 | signoff/follower.toml |
+| follower_core | 165.6 x 161.0 um | 26,667 um2 | signoff/follower.toml |
 | bias | 104.4 x 384.8 um | 40,175 um2 | signoff/bias.toml |
 | impart_shift (macro) | 556.8 x 589.6 um | 328,310 um2 | signoff/macro.toml |
 
@@ -407,6 +407,40 @@ holdb now hops through met4 beside the gate, and each of the three enable gates 
 The current sources of the follower are unit fingers with dummies at both ends, and its cascode and hold switches sit in isolated p-wells over deep n-well.
 In the bias block the pw mirror (with the g2, feed and xq sources), its cascodes and the nw mirror are interdigitated unit fingers in common centroid with dummies at every row end, the reference diode XMN0 stands beside its one-finger copy XMN1 between dummies, and the g2 replica's M2 fingers sit in their own p-well over deep n-well as M2 does in the amplifier.
 The areas are those printed by the CI run named in the performance table.
+
+## Second-order equalizer (impart_shift_eq)
+
+impart_shift_eq cascades two sections of the same drawn cells: its outputs are ieq2 = H^2 iin and ieq1 = -H^2 iin, so ieq2 lags the input by 4 atan(f/f0), passes -180 deg at f0 and keeps a flat magnitude (Mohan and Chaturvedi, "Current-mode active-C phase equalizers operated at low voltage", the cascade of first-order sections).
+With order low it is the first-order shifter on iap1 and iap2, with the second section, the drive and the second reference copy off; with order high iap1 and iap2 carry no current.
+It is not drawn yet: its benches simulate the amplifier, the network, follower_core and the bias block as extracted, the inter-stage drive (circuit/drive.spice) and the reference (circuit/reference.spice) from their schematics with estimated wires, and the sequencer from its own routed flow run (build/sequencer_eq).
+
+In order high each of S1's followers switches its output onto an on-chip copy of the bench load (W=10, L=1, nf=2) from en onwards.
+An nfet mirror of out1's load sinks 0.57 of it from X2, and an nfet mirror of out2's load, folded through a 16:15 low-voltage cascode pfet mirror, sources 0.54 of it into X2, so X2 receives 1.1 H iin and the two bias currents cancel to the mirrors' mismatch with no loop.
+The unequal ratios also take out the 4 to 8 uA by which S1's outputs differ in DC (R2's current), and both cascode gates are made from small branches of out2's path, so the drive has no bias pin and draws nothing while S1's on-chip switches are open.
+X2 also holds the source copy that S2 must see: 200 kOhm of res_high_po to vss and a 14.75 um MIM square, 0.5 pF in all with both mirror outputs and the route.
+The ibias pin's current enters a unit diode in the reference block, and each section's bias block takes a gated 10 uA copy of it; the copies read 1.4 % low at tt and 4.1 % low at ss_cold, which the order-low rows include.
+
+The sequencer is the same RTL with ORDER_LOGIC set (rtl/sequencer_eq.sv): order has its own two-flop synchronizer, reset only by rst_n, and a mode register loaded while en is low.
+While the two differ the sequencer acts as if wake were low, and then restarts the full count in the new mode; en rises one clock edge later than in impart_shift, so READY follows wake by 2.60 to 2.65 us and an order change by 2.70 to 2.75 us.
+It decodes each follower's three switch gates from registers: in order low S1's pin switches close after hold and S2's dump switches stay closed, in order high S1's on-chip switches close from en onwards and S2's pin switches after hold, and in power-down every dump switch is closed.
+Its self-checking bench (bench/logic/seq_eq_bench.py) checks all nine outputs against a reference model at every edge in both orders, with order changes during hold, after ready and shorter than a clock cycle, on the RTL and the routed netlist, and a reset test covers every output.
+
+| Pin | Direction | Function |
+|---|---|---|
+| order | digital in, vdd levels | low: first order on iap1 and iap2; high: second order on ieq1 and ieq2 |
+| ieq1, ieq2 | current out, into a diode-connected NMOS | -H^2 iin and H^2 iin on their bias in order high; no current in order low |
+| the others | | as impart_shift's; ibias sits at 0.95 to 0.98 V on the reference block's unit diode |
+
+![Equalizer response at the three corners against the ideal second-order all-pass](eq_response.png)
+
+The response plot is from `signoff sim signoff/equalizer.toml eq_ac` at the three corners (`make plots`), named with its commit in Sources of the figures.
+
+<!-- BEGIN eq table -->
+<!-- END eq table -->
+
+The project's own rows beside the locked ones are X2's shunt conductance and capacitance with the drive in place, the drive's mean phase at 2.64 MHz, the mirrors' margin over saturation at ss_cold and ff_hot, S2's R1 current at 3 sigma, S2's f0 against S1's at 3 sigma, S2's follower phase margins in circuit, start-up with order high, the model's yield and the equalizer sequencer's logic, timing and routing.
+The wake, order-change and start-up benches run the macro alone and take its settled state from an enabled equalizer in a deck of its own (bench/eq/settle.py).
+The planted faults of the equalizer are the drive's pfet fold at full ratio (tests/faults/drive_fold_full_ratio.patch, about 50 uA into X2, caught by eq_x2_dc) and an order change that does not restart the count (tests/faults/sequencer_order_no_restart.patch, caught by the sequencer bench).
 
 ## Sources of the figures
 

@@ -145,7 +145,11 @@ The model added the followers' own output noise and the resistors' thermal noise
 
 ## Model: the outputs' mismatch reads 0.15 dB where the transistors read none
 
-With the long amplifier fingers and the g2 replica at half density, the model's nominal mismatch of Iap1 against Iap2 at f0 rose from 0.04 to 0.15 dB at tt and 0.25 dB at ff_hot (`make model_records`, records/model/yield.csv and source_impedance.csv), while the 30-sample match bench averages 0.01 dB. Its Iap2 ripple reads -0.18 and -0.36 dB against the ac bench's 0.08 and -0.07 dB. Its beta is 0.987 against the amplifier block bench's 0.972 loaded with R2, and a 1.5 % beta error alone moves Iap1 by about 0.13 dB. Its f0 still agrees within 0.17 % at every corner (model_f0), and its yield of the mismatch row stays 100 %. The cause is not traced yet.
+With the long amplifier fingers and the g2 replica at half density, the model's nominal mismatch of Iap1 against Iap2 at f0 rose from 0.04 to 0.15 dB at tt and 0.25 dB at ff_hot (`make model_records`, records/model/yield.csv and source_impedance.csv), while the 30-sample match bench averages 0.01 dB. Its Iap2 ripple reads -0.18 and -0.36 dB against the ac bench's 0.08 and -0.07 dB. Its beta is 0.987 against the amplifier block bench's 0.972 loaded with R2, and a 1.5 % beta error alone moves Iap1 by about 0.13 dB. Its f0 still agrees within 0.17 % at every corner (model_f0), and its yield of the mismatch row stays 100 %.
+
+Cause: the amplifier block bench held M2's gate at an ideal ac ground. In the core g2 is the bias block's replica line, about 8.2 kOhm in parallel with 9.9 pF at tt, and M2's gate capacitance to Vo (about 0.4 pF, its body on Vo) lets g2 follow Vo by 1.3 to 2 % near f0, so Ro rises with frequency (162 Ohm at 100 kHz, 164 at f0, 168 at 5 MHz) and the in-circuit beta at f0 is 1.001 against the bench's flat 0.987. The bench's 0.972 is the same beta loaded with its R2. A scratch copy of the whole circuit with 1 F from g2 to ground read 0.162 dB of mismatch and -0.28 dB of Iap2 ripple, the old model's errors. While tracing it three smaller terms showed up: the feed's 0.11 pF at X, the followers' input resistance rising with frequency (25.5 Ohm at 5 MHz against 17.7 at tt), and the amplifier and network decks setting X from a unit finger, which put M1's gm 11 % high at ss_cold.
+
+Fix: the amplifier deck senses M2's gate current and the model carries g2 as a node with the line's admittance and noise from the bias block; it also carries the feed's admittance at X, a follower input impedance r_in + (jwL || r_l), and the blocks' levels from the follower and network decks. The model's nominal mismatch now reads 0.0036, -0.0810 and 0.0699 dB against the transistors' 0.0058, -0.0702 and 0.0697 dB at tt, ss_cold and ff_hot, and its f0 agrees within 0.23 % (`signoff sim signoff/impart_shift.toml model` at each corner, before the commit that carries it). The equalizer's cascade model rests on this section model.
 
 ## Faults: the reference-open patch stopped applying
 
@@ -243,3 +247,28 @@ The startup bench still spends about 54 s of CPU for each microsecond of clockin
 ## Logic bench: one search over two queues read nothing in Icarus
 
 Folding the LEF and port searches of bench/logic/tb_view.sv into one function that picked its queue with a conditional expression made every lookup miss under Icarus: the sequencer bench printed 28 failures, every LEF pin "not a port of the view" (`signoff sim signoff/impart_shift.toml seq`). The function now branches with if and else around two plain loops, and the bench reads 30 checks and no failure.
+
+## Equalizer: the second section's reference settled after READY
+
+The first build took S2's 10 uA reference from S1's nbias line through a gated copy, as the plan had it. On transistors (`signoff sim signoff/equalizer.toml eq_wake --corner tt`, the drawn cells extracted) ieq1 settled 3.11 us after wake against the 3 us row, 0.46 us after READY. A probe of the same transient showed why: S1's nbias line (about 8 pF while hold closes the followers' bypasses) charges from the pin's 10 uA and is settled only near 1.2 us, the copy carries nothing until then, so S2's nbias reached 0.948 V only at 2.0 us and its pbias was still moving at 3 us, after the filters' bypasses had opened.
+
+Fix: the pin's current enters a unit diode of its own, and each section's bias block takes a gated copy of it (circuit/reference.spice, one array of the nbias unit with the diode in the middle). An independent reviewer worked the change through first (DR-39 in doc/design_review.rst). eq_wake then read 2.50, 2.46 and 2.54 us at tt, ss_cold and ff_hot, 0.11 to 0.19 us before READY. S1's reference is now a copy too, 1.4 % low at tt and 4.1 % low at ss_cold, where the copy's drain sits far below the diode; the order-low rows are judged on that S1.
+
+## Equalizer: the outputs' DC difference reached X2
+
+S1's outputs differ in DC by R2's current, 5.9, 3.8 and 8.1 uA at tt, ss_cold and ff_hot, and an equal half-ratio drive would pass half of it into X2, past the +-2 uA row at tt and ff_hot. The drive takes it out by ratio instead of in S1: its pfet fold mirrors 16 units to 15, so k1/k2 = 1.067 sits in the middle of Ib2/Ib1 over the corners (1.050 to 1.087). eq_x2_dc reads 0.02, -0.78 and 0.96 uA (`signoff sim signoff/equalizer.toml eq_op`). The ratio is tied to S1's R2 current and must follow any change of it.
+
+## Equalizer: S2's R1 current at 3 sigma over mismatch
+
+The project's row eq_x2_dc_3sigma holds S2's R1 DC current within +-2 uA at 3 sigma of 30 fixed-seed samples. The first drive gave -4.63 to 4.13 uA at tt (sigma 1.46 uA, `signoff sim signoff/equalizer.toml eq_op --corner tt`); the drive alone gives sigma 1.21 uA, because its sink and fold nfets copy from the fixed W=10, L=1 load copies with about 1.7 % spread each, and S1's followers' output mismatch and S2's own feed give the rest, about 0.9 uA sigma. ATTEMPTS_X2_3SIGMA
+
+## Equalizer: the stretch rows of phase, distortion and noise
+
+- eq_phase_fine (3 deg) reads -3.07, -2.87 and -3.58 deg at tt, ss_cold and ff_hot against the 5 deg row, which is met. Squaring the section's own response with an ideal drive gives -2.13 deg at tt on the same cells; each section's excess phase near 2.64 MHz doubles, and the drive adds its own -0.52 deg at 2.64 MHz on each path. The drive's two poles (near 1 GHz for the sink and 400 MHz for the fold) leave little to take out there, and the section's excess phase is the one that the first-order split and phase rows already carry. No attempt on the section was made for this stretch row.
+- eq_thd_2 reads -39.19 dB at tt and -35.08 dB at ss_cold, and eq_thd_1 -39.35 dB at ss_cold, against -40 dB. S2 receives S1's distorted output and adds its own second harmonic at 1.1 times the amplitude, the mechanism of thd_ap2 that five attempts in this file did not bring under -40 dB at ss_cold.
+- eq_noise_1 and eq_noise_2 read about 14.5 pA/rtHz at tt against 12 pA/rtHz: S1's section noise passes S2 at unity gain, each of S1's followers adds its own at half amplitude and the mirrors and S2 their own, about 1.3 times one section's 11.3 pA/rtHz, as the plan's budget expected. The stretch row of one section (noise_ap1, 8 pA/rtHz) is missed for the same reasons.
+- eq_sections_f0, the project's stretch row on S2's f0 against S1's at 3 sigma, reads -1.45 to 2.04 % against +-1 %: the two sections' copies of the reference mismatch by 3.4 % sigma (DR-39), and S2's f0 follows its own bias. It moves the -180 deg point by half of that, 1 % at most against the 5 % row.
+
+## Equalizer: the enabled copies doubled the settling benches
+
+The wake, order and start-up benches first carried an enabled copy of the whole equalizer beside the macro, as the first-order benches do, for the settled response. With two sections and the routed sequencer the wake bench took 7 min 29 s at tt on one core and the order bench would have taken about 12 minutes. They now run the macro alone and take the settled state from an enabled equalizer in a deck of its own, its operating point and its response at 1.32 MHz (bench/eq/settle.py with bench/eq/settled.sp): eq_wake at tt took 4 min 35 s and printed the same settling time to the window step (2.50 us against the copy's 2.50 us).
