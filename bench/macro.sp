@@ -1,6 +1,9 @@
 impart-shift macro: whole macro woken from power-down by its own sequencer, split after READY
 .include bench/fixture.spice
 
+* KLU: the same waveforms as the default solver, in less time on the clocked sequencer
+.options klu
+
 * SUPPLY AND CONTROL
 Vdd vdd 0 {vdd}
 Vtrim trim_drive 0 {vdd}

@@ -3,6 +3,9 @@ impart-shift pd: supply current in power-down, clock stopped at the wake fall
 .include circuit/shifter.spice
 .include circuit/impart_shift.spice
 
+* KLU: the same waveforms as the default solver, in less time on the clocked sequencer
+.options klu
+
 * SUPPLY AND CONTROL
 Vdd vdd 0 {vdd}
 Vt0 t0 0 {vdd}

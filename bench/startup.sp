@@ -3,6 +3,9 @@ impart-shift startup: 10 us supply ramp with wake high, against an enabled opera
 .include circuit/shifter.spice
 .include circuit/impart_shift.spice
 
+* KLU: the same waveforms as the default solver, in less time on the clocked sequencer
+.options klu
+
 * SUPPLY AND CONTROL
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vtrim trim_drive 0 pwl(0 0 10u {vdd})

@@ -3,6 +3,9 @@ impart-shift wake: wake request to both outputs settled, against an enabled copy
 .include circuit/shifter.spice
 .include circuit/impart_shift.spice
 
+* KLU: the same waveforms as the default solver, in less time on the clocked sequencer
+.options klu
+
 * SUPPLY AND CONTROL
 Vdd vdd 0 {vdd}
 Vtrim trim_drive 0 {vdd}

@@ -1,28 +1,34 @@
 .subckt drive lout1 lout2 x2 vdd vss
 
 * OUTPUT LOADS
-* Copies of the bench's output load, so S1's followers keep the output level they have in impart_shift.
-Xload1 lout1 lout1 vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-Xload2 lout2 lout2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* Copies of the bench's output load in level, so S1's followers keep the output level they have in
+* impart_shift. They are longer than its W=10, L=1 for matching, and narrower than W/L = 10 because the
+* kit's threshold falls with length: W=13, L=1.6 sits within 6 mV of the bench load at every corner.
+Xload1 lout1 lout1 vss vss sky130_fd_pr__nfet_01v8 W=13 L=1.6 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
+Xload2 lout2 lout2 vss vss sky130_fd_pr__nfet_01v8 W=13 L=1.6 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
 
 * SINK AND FOLD
 * out2 carries R2's DC on top of out1's bias, so k1 and k2 differ. The 15/16 of the pfet fold sets
-* k1/k2 = 1.067, the middle of Ib2/Ib1 over the corners (1.050 to 1.087), and leaves -0.9 to +1.1 uA
+* k1/k2 = 1.07, the middle of Ib2/Ib1 over the corners (1.050 to 1.087), and leaves -0.8 to +1.0 uA
 * in X2. The ratio must follow if R2's DC in S1 changes.
 * The two nfet outputs are the same device on the same cascode bias, so their width and Vds errors
 * against the loads are common to both paths and cancel in X2's DC.
-Xsink sinks lout1 vss vss sky130_fd_pr__nfet_01v8 W=5.9 L=1 nf=1 ad=1.711 as=1.711 pd=12.38 ps=12.38 ; 5.9 of the load's 10 um, so k1 + k2 is near 1.1
+Xsink sinks lout1 vss vss sky130_fd_pr__nfet_01v8 W=7.67 L=1.6 nf=1 ad=2.224 as=2.224 pd=15.92 ps=15.92 ; 0.59 of the load's width, so k1 + k2 is near 1.08
 Xsinkc x2 vbn sinks vss sky130_fd_pr__nfet_01v8 W=22.5 L=0.5 nf=9 ad=3.625 as=3.625 pd=27.9 ps=27.9 ; wide for a low Vgs
-Xfold folds lout2 vss vss sky130_fd_pr__nfet_01v8 W=5.9 L=1 nf=1 ad=1.711 as=1.711 pd=12.38 ps=12.38
+Xfold folds lout2 vss vss sky130_fd_pr__nfet_01v8 W=7.67 L=1.6 nf=1 ad=2.224 as=2.224 pd=15.92 ps=15.92
 Xfoldc pg vbn folds vss sky130_fd_pr__nfet_01v8 W=22.5 L=0.5 nf=9 ad=3.625 as=3.625 pd=27.9 ps=27.9
 
 * PFET FOLD
-* At ss_cold pg sits only 0.51 V above vss, and that is all the fold and its cascode have, so the
-* mirror runs at L=0.35 and near weak inversion for a low Vsg. The input is a low-voltage cascode diode,
-* which gives both bottom devices the same Vsd.
-Xpdiode pds pg vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=0.35 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22 ; 16 units
+* At ss_cold pg sits only 0.45 V above vss, and that is all the fold and its cascode have, so the
+* mirror runs near weak inversion for a low Vsg. Its gm/Id of 16 to 20 there would turn each mV of Vt
+* mismatch into about 2% of current, so both sources are degenerated in poly, which cuts that 2.7 times
+* for 85 mV of pg. L=0.25 halves the gate area on pg against L=0.35 and keeps the fold path's pole near
+* 250 MHz. The input is a low-voltage cascode diode, which gives both bottom devices the same Vsd.
+Xrdiode vdd pdr vdd sky130_fd_pr__res_high_po_5p73 l=26.93 ; 1.6 kOhm over the pfets' n-well
+Xpdiode pds pg pdr vdd sky130_fd_pr__pfet_01v8 W=91.36 L=0.25 nf=16 ad=13.25 as=14.9 pd=96 ps=108 ; 16 units
 Xpdiodec pg vbp pds vdd sky130_fd_pr__pfet_01v8 W=32 L=0.25 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
-Xsource sources pg vdd vdd sky130_fd_pr__pfet_01v8 W=120 L=0.35 nf=15 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; 15 units
+Xrsource vdd psr vdd sky130_fd_pr__res_high_po_5p73 l=28.81 ; 16/15 of Xrdiode for the same drop
+Xsource sources pg psr vdd sky130_fd_pr__pfet_01v8 W=85.65 L=0.25 nf=15 ad=13.25 as=13.25 pd=96 ps=96 ; 15 units
 Xsourcec x2 vbp sources vdd sky130_fd_pr__pfet_01v8 W=30 L=0.25 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64 ; L=0.25: low Vsg, and less DIBL between pg and X2 than L=0.15
 
 * CASCODE BIAS
@@ -36,7 +42,7 @@ Xbpa vbpa vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.121
 Xbnsa vbnm vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copy of the vbp stack
 Xbnsb vbn vbp vbnm vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbnb vbn vbn vbna vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; the nfet cascodes' density
-Xbna vbna vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; triode, sets the nfet outputs' Vds
+Xbna vbna vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; triode, sets the nfet outputs' Vds (L=5.4 balances fold and foldc)
 
 * SOURCE COPY
 Xcopy x2 vss source_copy

@@ -190,8 +190,8 @@ Every case now has a test or a run; the figures quoted are from the runs named.
    * - DR-33
      - A follower cannot drive the second section's input X2. X2 sits at S2's follower level, the level of S1's follower inputs, so S1's follower cascode (W=120, L=0.15, about 80 to 100 mV to saturate) would keep 0 +-20 mV across it while X2 swings 80 to 90 mV at 100 kHz.
      - high
-     - S1's outputs end in on-chip copies of the bench load (W=10, L=1, nf=2) through each follower's own on-chip switch, and the drive block (circuit/drive.spice) feeds X2 from cascoded mirrors of both loads: an nfet mirror of out1 sinks 5.9/10 of it, an nfet mirror of out2 folded through a 16:15 pfet mirror sources the rest.
-     - ``drive_block`` (mirror margin over saturation 123 mV at ss_cold, 124 mV at ff_hot, row eq_mirror_margin), ``eq_ac``, ``eq_tran`` at three corners.
+     - S1's outputs end in on-chip copies of the bench load (W=10, L=1, nf=2) through each follower's own on-chip switch, and the drive block (circuit/drive.spice) feeds X2 from cascoded mirrors of both loads: an nfet mirror of out1 sinks 0.59 of it, an nfet mirror of out2 folded through a 16:15 degenerated pfet mirror sources about 0.52 of it.
+     - ``drive_block`` (row eq_mirror_margin, the mirrors' margin over saturation at ss_cold and ff_hot), ``eq_ac``, ``eq_tran`` at three corners.
    * - DR-34
      - One hold for every output switch leaves a diode on X2. The dump load during hold and the pin's load after it would sit in parallel with X2 (about 3.4 kOhm against S2's 6.4 to 9 kOhm), and ieq would drop 9 to 11 dB.
      - high
@@ -201,12 +201,12 @@ Every case now has a test or a run; the figures quoted are from the runs named.
      - S2 must see the source that S1 sees to within about 2 uS. An uncascoded pfet on X2 would add 3 to 5 uS and take ieq2's ripple to about 0.7 dB.
      - medium
      - Both mirror outputs are cascoded, and the drive holds the source copy: 200 kOhm of res_high_po to vss and a MIM capacitor that brings X2's shunt capacitance with the 30 fF route estimate to 0.5 pF.
-     - Rows eq_x2_conductance (0.39, 0.35, 0.50 uS at tt, ss_cold, ff_hot, at most 1) and eq_x2_capacitance (0.50, 0.56, 0.45 pF) in ``drive_block``; ``eq_ac`` ripple.
+     - Rows eq_x2_conductance (at most 1 uS) and eq_x2_capacitance (0.5 +-0.1 pF) in ``drive_block`` at three corners; ``eq_ac`` ripple.
    * - DR-36
      - A servo switched from fast to slow at hold fall freezes part of the signal: fast enough to remove 90 uA in the hold time, it follows 30 to 60% of the 6.4 uA peak that S2's R1 carries at f0 and keeps 1.9 to 3.9 uA of it.
      - high
      - No servo. The two output biases cancel open loop through the mirrors of both outputs, so X2's DC error is mismatch only.
-     - ``eq_op`` (row eq_x2_dc: 0.02, -0.78, 0.96 uA at tt, ss_cold, ff_hot); the project's row eq_x2_dc_3sigma over 30 samples, which is missed and stands in signoff/pending.
+     - ``eq_op`` (row eq_x2_dc at three corners); the project's row eq_x2_dc_3sigma over 30 samples, which three attempts on the drive narrowed but did not close (doc/failures.md) and which stands in signoff/pending.
    * - DR-37
      - order through wake's synchronizer deadlocks: that synchronizer is cleared by rst_n and wake, so a clear raised while order and its copy differ also clears the copy, and en never rises.
      - high
@@ -215,10 +215,10 @@ Every case now has a test or a run; the figures quoted are from the runs named.
    * - DR-38
      - R2's DC reaches X2 through the drive. The outputs' DC differ by R2's current (87.9 against 93.8 uA at tt, 76.2 against 80.0 at ss_cold, 96.0 against 104.3 at ff_hot), and an equal half-ratio drive passes 3.0, 1.9 and 4.2 uA into X2 against +-2 uA.
      - medium
-     - The drive takes the difference out by its ratios: the pfet fold is 16 diode units to 15 output units, so k1/k2 = 1.067, the middle of Ib2/Ib1 over the corners, and k1 + k2 = 1.1 gives back part of S2's loss. The ratio must follow if S1's R2 current changes.
-     - ``drive_block`` (x2_dc_ua -0.03, -0.85, 1.13 uA with the corners' currents); ``eq_op`` prints S1's R2 current beside S2's R1 current; the planted fault tests/faults/drive_fold_full_ratio.patch (about 50 uA into X2) is caught by eq_x2_dc.
+     - The drive takes the difference out by its ratios: the pfet fold is 16 diode units to 15 output units, so k1/k2 = 1.07, the middle of Ib2/Ib1 over the corners, and k1 + k2 = 1.08 gives back part of S2's loss. The ratio must follow if S1's R2 current changes.
+     - ``drive_block`` (x2_dc_ua with the corners' currents); ``eq_op`` prints S1's R2 current beside S2's R1 current; the planted fault tests/faults/drive_fold_full_ratio.patch (the fold's output at twice its width, 8 to 16 uA into X2) is caught by eq_x2_dc.
    * - DR-39
      - S2's reference chained on S1's nbias settles late. The first build copied S2's 10 uA from S1's nbias line, whose copy carries nothing until that line is settled near 1.2 us; S2's nbias reached 0.948 V only at 2.0 us and its pbias was still moving at 3 us, so ieq1 settled 3.11 us after wake at tt, after READY.
      - high
      - The ibias pin's current enters a unit diode of its own, and each section's bias block takes a gated copy of it (circuit/reference.spice: diode, two copies and two dummies in one array of the nbias unit, so that a drawn cell keeps them matched). An independent reviewer worked the change through before it was adopted: settling, power, the pin, accuracy at ss_cold (each copy 4.1% low), start-up, power-down and the two copies' mismatch (S2 against S1 reference, sigma 3.4% against 2.6% chained), and asked for corrected power figures, the first-order rows on the new S1, a check of S1 against S2 f0 and a single array.
-     - ``eq_wake`` (2.50, 2.46, 2.54 us at tt, ss_cold, ff_hot), ``eq_first_wake``, ``eq_pd``, ``eq_power``, ``eq_first_power``, ``eq_first_ac`` at three corners; ``reference_block``; the project's stretch row eq_sections_f0 over 30 samples (missed, in signoff/pending).
+     - ``eq_wake`` at three corners, ``eq_first_wake``, ``eq_pd``, ``eq_power``, ``eq_first_power``, ``eq_first_ac`` at three corners; ``reference_block``; the project's stretch row eq_sections_f0 over 30 samples (missed, in signoff/pending).

@@ -146,10 +146,10 @@ impart_shift is unchanged in function and keeps its sign-off; the equalizer is n
 ```
  ibias --> [reference] --10 uA (en1)--> S1's bias     --10 uA (en2)--> S2's bias
  iin --> [S1] --out1 = Ib1 - H iin--+--> pin iap1 (order low)
-              |                     +--> on-chip load --> nfet mirror 5.9/10 sinks from X2      (order high)
+              |                     +--> on-chip load --> nfet mirror 0.59 sinks from X2      (order high)
               --out2 = Ib2 + H iin--+--> pin iap2 (order low)
                                     +--> on-chip load --> nfet mirror, 16:15 pfet fold, sources into X2
-         X2: 1.1 H iin, 200 kOhm of poly and a MIM to vss (source copy, 0.5 pF in all)
+         X2: 1.08 H iin, 200 kOhm of poly and a MIM to vss (source copy, 0.5 pF in all)
          [S2] --> ieq1 = -H^2 iin, ieq2 = H^2 iin                                              (order high)
  clk, rst_n, wake, order --> [sequencer_eq] --> en1, en2, hold, pin1, dump1, load1, pin2, dump2 ; ready
 ```

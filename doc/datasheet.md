@@ -414,8 +414,8 @@ impart_shift_eq cascades two sections of the same drawn cells: its outputs are i
 With order low it is the first-order shifter on iap1 and iap2, with the second section, the drive and the second reference copy off; with order high iap1 and iap2 carry no current.
 It is not drawn yet: its benches simulate the amplifier, the network, follower_core and the bias block as extracted, the inter-stage drive (circuit/drive.spice) and the reference (circuit/reference.spice) from their schematics with estimated wires, and the sequencer from its own routed flow run (build/sequencer_eq).
 
-In order high each of S1's followers switches its output onto an on-chip copy of the bench load (W=10, L=1, nf=2) from en onwards.
-An nfet mirror of out1's load sinks 0.57 of it from X2, and an nfet mirror of out2's load, folded through a 16:15 low-voltage cascode pfet mirror, sources 0.54 of it into X2, so X2 receives 1.1 H iin and the two bias currents cancel to the mirrors' mismatch with no loop.
+In order high each of S1's followers switches its output onto an on-chip copy of the bench load (W=13, L=1.6, nf=2, which sits within 6 mV of the bench load's W=10, L=1 at every corner and matches better) from en onwards.
+An nfet mirror of out1's load sinks about 0.56 of it from X2, and an nfet mirror of out2's load, folded through a 16:15 low-voltage cascode pfet mirror with poly degeneration, sources about 0.52 of it into X2, so X2 receives 1.08 H iin and the two bias currents cancel to the mirrors' mismatch with no loop.
 The unequal ratios also take out the 4 to 8 uA by which S1's outputs differ in DC (R2's current), and both cascode gates are made from small branches of out2's path, so the drive has no bias pin and draws nothing while S1's on-chip switches are open.
 X2 also holds the source copy that S2 must see: 200 kOhm of res_high_po to vss and a 14.75 um MIM square, 0.5 pF in all with both mirror outputs and the route.
 The ibias pin's current enters a unit diode in the reference block, and each section's bias block takes a gated 10 uA copy of it; the copies read 1.4 % low at tt and 4.1 % low at ss_cold, which the order-low rows include.
@@ -440,7 +440,7 @@ The response plot is from `signoff sim signoff/equalizer.toml eq_ac` at the thre
 
 The project's own rows beside the locked ones are X2's shunt conductance and capacitance with the drive in place, the drive's mean phase at 2.64 MHz, the mirrors' margin over saturation at ss_cold and ff_hot, S2's R1 current at 3 sigma, S2's f0 against S1's at 3 sigma, S2's follower phase margins in circuit, start-up with order high, the model's yield and the equalizer sequencer's logic, timing and routing.
 The wake, order-change and start-up benches run the macro alone and take its settled state from an enabled equalizer in a deck of its own (bench/eq/settle.py).
-The planted faults of the equalizer are the drive's pfet fold at full ratio (tests/faults/drive_fold_full_ratio.patch, about 50 uA into X2, caught by eq_x2_dc) and an order change that does not restart the count (tests/faults/sequencer_order_no_restart.patch, caught by the sequencer bench).
+The planted faults of the equalizer are the drive's pfet fold output at twice its width (tests/faults/drive_fold_full_ratio.patch, 8 to 16 uA into X2, caught by eq_x2_dc) and an order change that does not restart the count (tests/faults/sequencer_order_no_restart.patch, caught by the sequencer bench).
 
 ## Sources of the figures
 

@@ -256,19 +256,41 @@ Fix: the pin's current enters a unit diode of its own, and each section's bias b
 
 ## Equalizer: the outputs' DC difference reached X2
 
-S1's outputs differ in DC by R2's current, 5.9, 3.8 and 8.1 uA at tt, ss_cold and ff_hot, and an equal half-ratio drive would pass half of it into X2, past the +-2 uA row at tt and ff_hot. The drive takes it out by ratio instead of in S1: its pfet fold mirrors 16 units to 15, so k1/k2 = 1.067 sits in the middle of Ib2/Ib1 over the corners (1.050 to 1.087). eq_x2_dc reads 0.02, -0.78 and 0.96 uA (`signoff sim signoff/equalizer.toml eq_op`). The ratio is tied to S1's R2 current and must follow any change of it.
+S1's outputs differ in DC by R2's current, 5.9, 3.8 and 8.1 uA at tt, ss_cold and ff_hot, and an equal half-ratio drive would pass half of it into X2, past the +-2 uA row at tt and ff_hot. The drive takes it out by ratio instead of in S1: its pfet fold mirrors 16 units to 15, so k1/k2 = 1.07 sits in the middle of Ib2/Ib1 over the corners (1.050 to 1.087). eq_x2_dc reads -0.04, -0.84 and 0.87 uA with the drive that the next entry keeps (`signoff sim signoff/equalizer.toml eq_op`). The ratio is tied to S1's R2 current and must follow any change of it.
 
 ## Equalizer: S2's R1 current at 3 sigma over mismatch
 
-The project's row eq_x2_dc_3sigma holds S2's R1 DC current within +-2 uA at 3 sigma of 30 fixed-seed samples. The first drive gave -4.63 to 4.13 uA at tt (sigma 1.46 uA, `signoff sim signoff/equalizer.toml eq_op --corner tt`); the drive alone gives sigma 1.21 uA, because its sink and fold nfets copy from the fixed W=10, L=1 load copies with about 1.7 % spread each, and S1's followers' output mismatch and S2's own feed give the rest, about 0.9 uA sigma. ATTEMPTS_X2_3SIGMA
+The project's row eq_x2_dc_3sigma holds S2's R1 DC current within +-2 uA at 3 sigma of 30 fixed-seed samples. On the circuit of commit 628d0d7 the same drive gives -3.93 to 3.62 uA at tt (sigma 1.26 uA). We split that spread before changing anything. A Vt sensitivity run of the drive on its block bench at tt, weighted by the kit's mismatch (3.36 mV um for nfet_01v8 and 5.86 mV um for pfet_01v8, over the square root of the gate area), gives 1.37 uA sigma: 1.00 uA from the pfet fold mirror (Xpdiode and Xsource at a gm/Id of 16), 0.74 uA from the sink and fold nfets and 0.55 uA from the two load copies. A regression over the 30 samples of eq_op puts 1.07 uA of R1's spread on the drive, 0.56 uA on the difference of S1's two output currents at the drive's ratio (out2 less out1 spreads by 1.06 uA sigma, most of it S1's R2 DC) and 0.15 uA on S2's feed and the source copy. The last two alone give 1.75 uA at 3 sigma, so the row closes only if the drive adds no more than about 0.3 uA sigma, a quarter of what it adds today.
+
+- Attempt 1 degenerated the pfet fold, the largest share. Both pfet sources got a res_high_po 5.73 um wide (1.15 kOhm, and 16/15 of it on the output), which in weak inversion cuts the mirror's share from 1.00 to 0.44 uA for about 65 mV of pg. Xbna went from L=6 to L=4.8, which hands that drop to the fold's cascode. The estimate was 1.01 uA for the drive and 1.08 uA on R1.
+- Attempt 2 added load copies and nfet mirrors of 1.7 times the area. The loads are W=12, L=1.41 (sink and fold W=7.08), which holds the bench load's level within 4 mV at every corner. The kit's threshold falls by about 25 mV from L=1 to L=1.41, so the same W/L would have lowered S1's output level by that much. Xbna is L=5.2. The estimate was 0.78 uA for the drive and 0.91 uA on R1.
+- Attempt 3 took the loads and nfet mirrors to 2.1 times the area (W=13, L=1.6, sink and fold W=7.67) and the pfet mirror to L=0.25 at the same W/L, which halves its gate area on pg and gives the fold path's pole back. The degeneration rose to 1.6 kOhm, and Xbna is L=5.4. The estimate was 0.75 uA for the drive (loads 0.33, sink and fold 0.44, pfet mirror 0.50, resistors 0.08 uA) and 0.89 uA on R1. The regression over eq_op's samples gave 0.68 uA on the drive, 0.56 uA on S1 and 0.13 uA on the rest.
+
+| Drive | eq_x2_dc_3sigma at tt (uA) | Sigma (uA) | eq_x2_dc (uA) | phase_deg | margin_mv | x2_g_us, worst | x2_c_pf |
+|---|---|---|---|---|---|---|---|
+| First | -3.93 to 3.62 | 1.26 | -0.004, -0.85, 0.97 | -0.52, -0.52, -0.53 | 163, 123, 124 | 0.50 | 0.448 to 0.560 |
+| Attempt 1 | -3.35 to 3.23 | 1.10 | -0.06, -0.86, 0.82 | -0.70, -0.74, -0.70 | 109, 89, 121 | 0.33 | 0.446 to 0.560 |
+| Attempt 2 | -2.78 to 2.66 | 0.91 | -0.06, -0.85, 0.82 | -0.83, -0.86, -0.83 | 109, 79, 124 | 0.33 | 0.447 to 0.561 |
+| Attempt 3 | -2.64 to 2.58 | 0.87 | -0.04, -0.84, 0.87 | -0.79, -0.81, -0.79 | 115, 83, 133 | 0.39 | 0.447 to 0.560 |
+
+| Drive | eq_phase (deg) | eq_ripple_1 (dB) | eq_ripple_2 (dB) | eq_split (deg) | eq_function_gain (dB) |
+|---|---|---|---|---|---|
+| First | -3.09, -3.58 | -0.047, 0.142 | 0.061, -0.029 | 0.79, 0.39 | -0.90, -1.08, -0.90 |
+| Attempt 1 | -3.21, -3.69 | -0.052, 0.130 | 0.048, -0.034 | 0.80, 0.40 | -1.08, -1.27, -1.09 |
+| Attempt 2 | -3.32, -3.82 | -0.053, 0.128 | 0.046, -0.034 | 0.80, 0.40 | -1.14, -1.33, -1.13 |
+| Attempt 3 | -3.31, -3.81 | -0.052, 0.131 | 0.049, -0.033 | 0.80, 0.40 | -1.16, -1.38, -1.15 |
+
+Three figures in a cell are tt, ss_cold and ff_hot, and two are tt and ff_hot. They come from `signoff sim signoff/equalizer.toml BENCH --corner C` with eq_op, drive_block, eq_ac and eq_tran, and eq_op takes its 30 samples from the row. Attempts 1 and 2 ran the same benches on a copy of that configuration which pointed the drive cell at the attempt's netlist. Every row in the tables other than eq_x2_dc_3sigma is met in every attempt. The lower vbn leaves the sink and fold less Vds, so k1 + k2 fell from 1.11 to 1.08 at tt and the cascade lost 0.26 to 0.30 dB of eq_function_gain. eq_noise fell from 19.7 to 17.3 pA/rtHz at tt, because the degenerated pfets add less noise.
+
+The drive keeps attempt 3, and eq_x2_dc_3sigma stays missed at -2.64 to 2.58 uA. A sweep of the drive alone on its block bench (nfet L from 1 to 2 um at the load's level, pfet L from 0.18 to 0.35 um, 0 to 2.2 kOhm of degeneration, and the vbn stack) found no version under about 0.67 uA sigma that keeps eq_drive_phase within 1 deg and eq_mirror_margin above 50 mV at every corner. More area costs the phase row through the gate capacitance on lout and pg, and more degeneration costs pg's headroom at ss_cold. Closing the row also needs the spread of S1's output difference reduced, and the drive cannot take that out without a loop (ER-4).
 
 ## Equalizer: the stretch rows of phase, distortion and noise
 
-- eq_phase_fine (3 deg) reads -3.07, -2.87 and -3.58 deg at tt, ss_cold and ff_hot against the 5 deg row, which is met. Squaring the section's own response with an ideal drive gives -2.13 deg at tt on the same cells; each section's excess phase near 2.64 MHz doubles, and the drive adds its own -0.52 deg at 2.64 MHz on each path. The drive's two poles (near 1 GHz for the sink and 400 MHz for the fold) leave little to take out there, and the section's excess phase is the one that the first-order split and phase rows already carry. No attempt on the section was made for this stretch row.
+- eq_phase_fine (3 deg) reads -3.07, -2.87 and -3.58 deg at tt, ss_cold and ff_hot against the 5 deg row, which is met. Squaring the section's own response with an ideal drive gives -2.13 deg at tt on the same cells; each section's excess phase near 2.64 MHz doubles, and the drive adds its own -0.79 deg at 2.64 MHz (the mean of its paths, whose poles sit near 580 and 250 MHz at ss_cold). The first drive added -0.52 deg and read -3.09 deg at tt; the degenerated fold that the entry above keeps for matching costs 0.2 deg of it. The section's excess phase is the one that the first-order split and phase rows already carry, and no attempt on the section was made for this stretch row.
 - eq_thd_2 reads -39.19 dB at tt and -35.08 dB at ss_cold, and eq_thd_1 -39.35 dB at ss_cold, against -40 dB. S2 receives S1's distorted output and adds its own second harmonic at 1.1 times the amplitude, the mechanism of thd_ap2 that five attempts in this file did not bring under -40 dB at ss_cold.
-- eq_noise_1 and eq_noise_2 read about 14.5 pA/rtHz at tt against 12 pA/rtHz: S1's section noise passes S2 at unity gain, each of S1's followers adds its own at half amplitude and the mirrors and S2 their own, about 1.3 times one section's 11.3 pA/rtHz, as the plan's budget expected. The stretch row of one section (noise_ap1, 8 pA/rtHz) is missed for the same reasons.
+- eq_noise_1 and eq_noise_2 read about 17.3 pA/rtHz at tt against 12 pA/rtHz. With an ideal drive (current-controlled sources in a scratch configuration) the same cells read 14.5 pA/rtHz, about 1.3 times one section's 11.3, as the plan's budget expected: S1's section noise passes S2 at unity gain and S2 adds its own. The drive's mirrors add the rest; the first drive read 19.7 pA/rtHz, and the degenerated fold and the larger load copies of the drive kept for matching brought it to 17.3. A scratch run with the reference block's devices at 16 times the area read the same 19.7, so the reference copies are not the cause. The stretch row of one section (noise_ap1, 8 pA/rtHz) is missed for the same reasons.
 - eq_sections_f0, the project's stretch row on S2's f0 against S1's at 3 sigma, reads -1.45 to 2.04 % against +-1 %: the two sections' copies of the reference mismatch by 3.4 % sigma (DR-39), and S2's f0 follows its own bias. It moves the -180 deg point by half of that, 1 % at most against the 5 % row.
 
 ## Equalizer: the enabled copies doubled the settling benches
 
-The wake, order and start-up benches first carried an enabled copy of the whole equalizer beside the macro, as the first-order benches do, for the settled response. With two sections and the routed sequencer the wake bench took 7 min 29 s at tt on one core and the order bench would have taken about 12 minutes. They now run the macro alone and take the settled state from an enabled equalizer in a deck of its own, its operating point and its response at 1.32 MHz (bench/eq/settle.py with bench/eq/settled.sp): eq_wake at tt took 4 min 35 s and printed the same settling time to the window step (2.50 us against the copy's 2.50 us).
+The wake, order and start-up benches first carried an enabled copy of the whole equalizer beside the macro, as the first-order benches do, for the settled response. With two sections and the routed sequencer the wake bench took 7 min 29 s at tt on one core and the order bench would have taken about 12 minutes. They now run the macro alone and take the settled state from an enabled equalizer in a deck of its own, its operating point and its response at 1.32 MHz (bench/eq/settle.py with bench/eq/settled.sp): eq_first_wake at tt then took 4 min 35 s, and eq_wake at tt 7 min 49 s in a full `signoff run` beside other jobs; eq_wake printed 2.50 us at tt in both forms of the bench. The clocked benches also run with KLU, which gave the same waveforms to 0.2 uA in 4 min 3 s against 5 min 28 s (eq_wake's transient deck at tt, both side by side), and the power benches measure over the three input periods from 3.13 us.
