@@ -36,17 +36,17 @@ Every case now has a test or a run; the figures quoted are from the runs named.
      - With M2's gate on vdd, power-down leaves M2 on and 90 to 120 uA flowing through R2 at tt.
      - high
      - M2's gate is on the replica line g2, which the bias block pulls to vss in power-down, so Vo falls to vss through R2.
-     - ``pd`` at tt. ``make dr_runs`` lists every branch above 10 nA at the end of a power-down transient (``records/design_review.toml``, bench ``dr2_pd``): none at tt, the largest is the pbias clamp at 4.8 nA (``make dr_runs`` on commit b9f13f4).
+     - ``pd`` at tt. ``make dr_runs`` lists every branch above 10 nA at the end of a power-down transient (``records/design_review.toml``, bench ``dr2_pd``): none at tt, the largest is the pbias clamp at 4.8 nA (``make dr_runs`` on commit fb04e81).
    * - DR-3
      - DC current in R2 (-2 to 68 uA over corners) unbalanced M1 and M2, moving beta by about 3.9% and THD toward -36 dB.
      - medium
      - g2 is a diode-connected replica of M2 standing on a copy of the follower-1 input level, so Vo's DC equals the follower input and R2 carries no DC.
-     - ``amp_block`` prints beta loaded with R2. ``make dr_runs`` (bench ``dr3_op``, run on commit b9f13f4) prints I(R2). Since the replica's M2 fingers run at half density for supply rejection (DR-26), Vo sits under cf1 and R2 carries 5.9 uA at tt, 3.9 at ss_cold, 8.1 at ff_hot, 5.9 and 5.8 at tt with 1.62 V and 1.98 V, at most 1.6 % of M1's current; beta reads 0.970 to 0.979 (``amp_block`` at the crossings). THD from ``tran``.
+     - ``amp_block`` prints beta loaded with R2. ``make dr_runs`` (bench ``dr3_op``, run on commit fb04e81) prints I(R2). Since the replica's M2 fingers run at half density for supply rejection (DR-26), Vo sits under cf1 and R2 carries 5.9 uA at tt, 3.9 at ss_cold, 8.1 at ff_hot, 5.9 and 5.8 at tt with 1.62 V and 1.98 V, at most 1.6 % of M1's current; beta reads 0.970 to 0.979 (``amp_block`` at the crossings). THD from ``tran``.
    * - DR-4
      - At ss_cold the follower inputs sit at 0.75 V and a cascode with its body on vss needs 1.56 to 1.62 V on its gate, so the loop saturates and Rp rises toward 400 Ohm.
      - high
      - Cascode nfets in isolated p-wells with body tied to source, and at least 90 uA DC in each output.
-     - ``follower_block`` and ``ac`` at ss_cold; the follower bench prints Rp to 5 MHz. ``make dr_runs`` (bench ``dr3_op``) lists follower 1's cascode gate and the source-drain voltage of its amplifier's pull-up against the pull-up's Vdsat: 1.37 V, 429 mV against 72 mV at tt; 1.50 V, 124 mV against 60 mV at ss_cold; 1.27 V, 710 mV against 81 mV at ff_hot; 251 mV against 71 mV at tt with 1.62 V (``make dr_runs`` on commit b9f13f4).
+     - ``follower_block`` and ``ac`` at ss_cold; the follower bench prints Rp to 5 MHz. ``make dr_runs`` (bench ``dr3_op``) lists follower 1's cascode gate and the source-drain voltage of its amplifier's pull-up against the pull-up's Vdsat: 1.37 V, 429 mV against 72 mV at tt; 1.50 V, 124 mV against 60 mV at ss_cold; 1.27 V, 710 mV against 81 mV at ff_hot; 251 mV against 71 mV at tt with 1.62 V (``make dr_runs`` on commit fb04e81).
    * - DR-5
      - nfet trim switches with body on vss have 0 to 0.07 V of overdrive at ss_cold, so their on-resistance is 5 to 8 times the tt value.
      - medium
@@ -220,5 +220,5 @@ Every case now has a test or a run; the figures quoted are from the runs named.
    * - DR-39
      - S2's reference chained on S1's nbias settles late. The first build copied S2's 10 uA from S1's nbias line, whose copy carries nothing until that line is settled near 1.2 us; S2's nbias reached 0.948 V only at 2.0 us and its pbias was still moving at 3 us, so ieq1 settled 3.11 us after wake at tt, after READY.
      - high
-     - The ibias pin's current enters a unit diode of its own, and each section's bias block takes a gated copy of it (circuit/reference.spice: diode, two copies and two dummies in one array of the nbias unit, so that a drawn cell keeps them matched). An independent reviewer worked the change through before it was adopted: settling, power, the pin, accuracy at ss_cold (each copy 4.1% low), start-up, power-down and the two copies' mismatch (S2 against S1 reference, sigma 3.4% against 2.6% chained), and asked for corrected power figures, the first-order rows on the new S1, a check of S1 against S2 f0 and a single array.
-     - ``eq_wake`` at three corners, ``eq_first_wake``, ``eq_pd``, ``eq_power``, ``eq_first_power``, ``eq_first_ac`` at three corners; ``reference_block``; the project's stretch row eq_sections_f0 over 30 samples (missed, in signoff/pending).
+     - The ibias pin's current enters a unit diode of its own, and each section's bias block takes a gated copy of it (circuit/reference.spice: diode, two copies and two dummies in one array of the nbias unit, so that a drawn cell keeps them matched). An independent reviewer worked the change through before it was adopted, in ngspice runs of the two sections' bias blocks and followers with an ideal sequencer and capacitors in place of the amplifier and network (not kept): settling, power, the pin, accuracy at ss_cold (each copy 4.1% low), start-up, power-down and the two copies' mismatch (S2 against S1 reference, sigma 3.4% against 2.6% chained, 200 samples at tt), and asked for corrected power figures (40 uA for the two copies, 13 uA more than the chained build at tt), the first-order rows on the new S1, a check of S1 against S2 f0 and a single array.
+     - ``eq_wake`` (2.50, 2.46 and 2.54 us at tt, ss_cold and ff_hot in the CI run of commit fb04e81), ``eq_first_wake``, ``eq_pd``, ``eq_power``, ``eq_first_power``, ``eq_first_ac`` at three corners; ``reference_block``; the project's stretch row eq_sections_f0 over 30 samples (missed, in signoff/pending).

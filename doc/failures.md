@@ -286,10 +286,10 @@ The drive keeps attempt 3, and eq_x2_dc_3sigma stays missed at -2.64 to 2.58 uA.
 
 ## Equalizer: the stretch rows of phase, distortion and noise
 
-- eq_phase_fine (3 deg) reads -3.07, -2.87 and -3.58 deg at tt, ss_cold and ff_hot against the 5 deg row, which is met. Squaring the section's own response with an ideal drive gives -2.13 deg at tt on the same cells; each section's excess phase near 2.64 MHz doubles, and the drive adds its own -0.79 deg at 2.64 MHz (the mean of its paths, whose poles sit near 580 and 250 MHz at ss_cold). The first drive added -0.52 deg and read -3.09 deg at tt; the degenerated fold that the entry above keeps for matching costs 0.2 deg of it. The section's excess phase is the one that the first-order split and phase rows already carry, and no attempt on the section was made for this stretch row.
-- eq_thd_2 reads -39.19 dB at tt and -35.08 dB at ss_cold, and eq_thd_1 -39.35 dB at ss_cold, against -40 dB. S2 receives S1's distorted output and adds its own second harmonic at 1.1 times the amplitude, the mechanism of thd_ap2 that five attempts in this file did not bring under -40 dB at ss_cold.
-- eq_noise_1 and eq_noise_2 read about 17.3 pA/rtHz at tt against 12 pA/rtHz. With an ideal drive (current-controlled sources in a scratch configuration) the same cells read 14.5 pA/rtHz, about 1.3 times one section's 11.3, as the plan's budget expected: S1's section noise passes S2 at unity gain and S2 adds its own. The drive's mirrors add the rest; the first drive read 19.7 pA/rtHz, and the degenerated fold and the larger load copies of the drive kept for matching brought it to 17.3. A scratch run with the reference block's devices at 16 times the area read the same 19.7, so the reference copies are not the cause. The stretch row of one section (noise_ap1, 8 pA/rtHz) is missed for the same reasons.
-- eq_sections_f0, the project's stretch row on S2's f0 against S1's at 3 sigma, reads -1.45 to 2.04 % against +-1 %: the two sections' copies of the reference mismatch by 3.4 % sigma (DR-39), and S2's f0 follows its own bias. It moves the -180 deg point by half of that, 1 % at most against the 5 % row.
+- eq_phase_fine (3 deg) reads -3.31, -3.14 and -3.81 deg at tt, ss_cold and ff_hot in the CI run of commit fb04e81, against the 5 deg row, which is met. Squaring the section's own response with an ideal drive gives -2.13 deg at tt on the same cells; each section's excess phase near 2.64 MHz doubles, and the drive adds its own -0.79 deg at 2.64 MHz (the mean of its paths, whose poles sit near 580 and 250 MHz at ss_cold). The first drive added -0.52 deg and read -3.09 deg at tt; the degenerated fold that the entry above keeps for matching costs 0.2 deg of it. The section's excess phase is the one that the first-order split and phase rows already carry, and no attempt on the section was made for this stretch row.
+- eq_thd_2 reads -38.11 dB at tt and -34.20 dB at ss_cold, and eq_thd_1 -38.95 dB at ss_cold, against -40 dB (the same run). S2 receives S1's distorted output and adds its own second harmonic at 1.1 times the amplitude, the mechanism of thd_ap2 that five attempts in this file did not bring under -40 dB at ss_cold.
+- eq_noise_1 and eq_noise_2 read 17.27 and 17.40 pA/rtHz at tt (15.6 to 18.5 over the corners) against 12 pA/rtHz. With an ideal drive (current-controlled sources in a scratch configuration) the same cells read 14.5 pA/rtHz, about 1.3 times one section's 11.3, as the plan's budget expected: S1's section noise passes S2 at unity gain and S2 adds its own. The drive's mirrors add the rest; the first drive read 19.7 pA/rtHz, and the degenerated fold and the larger load copies of the drive kept for matching brought it to 17.3. A scratch run with the reference block's devices at 16 times the area read the same 19.7, so the reference copies are not the cause. The stretch row of one section (noise_ap1, 8 pA/rtHz) is missed for the same reasons.
+- eq_sections_f0, the project's stretch row on S2's f0 against S1's at 3 sigma, reads -1.42 to 2.15 % against +-1 %: the two sections' copies of the reference mismatch by 3.4 % sigma (DR-39), and S2's f0 follows its own bias. It moves the -180 deg point by half of that, 1 % at most against the 5 % row.
 
 ## Equalizer: the enabled copies doubled the settling benches
 
