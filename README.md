@@ -284,7 +284,7 @@ Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN m
 
 Two commands do all the set-up on a fresh machine:
 
-- `make table` installs the Python packages, builds everything that `make` builds, runs every bench of signoff/impart_shift.toml and signoff/equalizer.toml at typical with `signoff sim`, side by side on the machine's cores, and writes one table a configuration, `doc/results_impart_shift_tt.md` and `doc/results_equalizer_tt.md`, which are not kept in the repository (`make table CORNER=ss_cold` for another corner, `make table TABLES=equalizer` for one configuration). Each table names which cells ran extracted, and a row held at other corners only says so; the faults and the other corners are left to `signoff run`.
+- `make table` installs the Python packages, builds everything that `make` builds, runs every bench of signoff/impart_shift.toml and signoff/equalizer.toml at typical with `signoff sim`, side by side on the machine's cores, and writes one table a configuration, `doc/results_impart_shift_tt.md` and `doc/results_equalizer_tt.md`, which are not kept in the repository (`make table CORNER=ss_cold` for another corner, `make table TABLES=equalizer` for one configuration). Each table names which cells ran extracted, and a row held at other corners only says so; the faults and the other corners are left to `signoff run`. On this machine it took 9 min 16 s for both tables at commit 1638f5c, eight runs at a time.
 - `bash .ci/run` installs what is missing, builds everything with `make -j4 all` and runs the tests with `make check`: pytest, then `signoff run` on the four block configurations, signoff/macro.toml, signoff/impart_shift.toml and signoff/equalizer.toml side by side with `make antenna` (logs in build/check/), then it prints `signoff/pending`. On a clean clone of commit fb04e81 it took 24 min 36 s on 8 cores, most of it the equalizer's clocked transients (its rows took 1,321 s, its faults 80 s) beside impart_shift's rows (715 s) and faults (441 s).
 
 `make` runs the sequencer's OpenROAD flow (about a minute and a half) and keeps its routed GDS, netlist, DEF and parasitics in build/sequencer/ with the transistor netlist typed out from them, draws the four cells and the macro into build/gds/ with the macro's LEF in build/lef/, and writes the macro's LVS schematic (build/lvs/) and its extracted netlist, finger by finger in build/extracted/impart_shift.spice and merged in build/merged/impart_shift.spice, for an integrator's own simulations. None of these is kept in the repository.
