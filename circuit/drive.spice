@@ -15,8 +15,8 @@ Xload2 lout2 lout2 vss vss sky130_fd_pr__nfet_01v8 W=13 L=1.6 nf=2 ad=1.885 as=3
 * against the loads are common to both paths and cancel in X2's DC.
 Xsink sinks lout1 vss vss sky130_fd_pr__nfet_01v8 W=7.67 L=1.6 nf=1 ad=2.224 as=2.224 pd=15.92 ps=15.92 ; 0.59 of the load's width, so k1 + k2 is near 1.08
 Xsinkc x2 vbn sinks vss sky130_fd_pr__nfet_01v8 W=22.5 L=0.5 nf=9 ad=3.625 as=3.625 pd=27.9 ps=27.9 ; wide for a low Vgs
-Xfold folds lout2 vss vss sky130_fd_pr__nfet_01v8 W=7.67 L=1.6 nf=1 ad=2.224 as=2.224 pd=15.92 ps=15.92
-Xfoldc pg vbn folds vss sky130_fd_pr__nfet_01v8 W=22.5 L=0.5 nf=9 ad=3.625 as=3.625 pd=27.9 ps=27.9
+Xfold folds lout2 vss vss sky130_fd_pr__nfet_01v8 W=7.67 L=1.6 nf=1 ad=2.224 as=2.224 pd=15.92 ps=15.92 ; the sink's twin, so both paths copy their loads alike
+Xfoldc pg vbn folds vss sky130_fd_pr__nfet_01v8 W=22.5 L=0.5 nf=9 ad=3.625 as=3.625 pd=27.9 ps=27.9 ; the sink cascode's twin, for the same Vds on both copies
 
 * PFET FOLD
 * At ss_cold pg sits only 0.45 V above vss, and that is all the fold and its cascode have, so the
@@ -26,10 +26,10 @@ Xfoldc pg vbn folds vss sky130_fd_pr__nfet_01v8 W=22.5 L=0.5 nf=9 ad=3.625 as=3.
 * 250 MHz. The input is a low-voltage cascode diode, which gives both bottom devices the same Vsd.
 Xrdiode vdd pdr vdd sky130_fd_pr__res_high_po_5p73 l=26.93 ; 1.6 kOhm over the pfets' n-well
 Xpdiode pds pg pdr vdd sky130_fd_pr__pfet_01v8 W=91.36 L=0.25 nf=16 ad=13.25 as=14.9 pd=96 ps=108 ; 16 units
-Xpdiodec pg vbp pds vdd sky130_fd_pr__pfet_01v8 W=32 L=0.25 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+Xpdiodec pg vbp pds vdd sky130_fd_pr__pfet_01v8 W=32 L=0.25 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 ; 16 cascode units, 2 um each, a low Vsg over the diode
 Xrsource vdd psr vdd sky130_fd_pr__res_high_po_5p73 l=28.81 ; 16/15 of Xrdiode for the same drop
 Xsource sources pg psr vdd sky130_fd_pr__pfet_01v8 W=85.65 L=0.25 nf=15 ad=13.25 as=13.25 pd=96 ps=96 ; 15 units
-Xsourcec x2 vbp sources vdd sky130_fd_pr__pfet_01v8 W=30 L=0.25 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64 ; L=0.25: low Vsg, and less DIBL between pg and X2 than L=0.15
+Xsourcec x2 vbp sources vdd sky130_fd_pr__pfet_01v8 W=30 L=0.25 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64 ; 15 cascode units; L=0.25: low Vsg, and less DIBL between pg and X2 than L=0.15
 
 * CASCODE BIAS
 * Both lines are taken from lout2, so the drive needs no bias pin and draws nothing while S1's on-chip
@@ -40,7 +40,7 @@ Xbpsink vbp lout2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 p
 Xbpb vbp vbp vbpa vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the pfet cascodes' density
 Xbpa vbpa vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; triode, sets the pfet outputs' Vsd
 Xbnsa vbnm vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copy of the vbp stack
-Xbnsb vbn vbp vbnm vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbnsb vbn vbp vbnm vdd sky130_fd_pr__pfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sources vbn's stack from the vbp copy, about 2.5 uA
 Xbnb vbn vbn vbna vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; the nfet cascodes' density
 Xbna vbna vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=5.4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; triode, sets the nfet outputs' Vds (L=5.4 balances fold and foldc)
 
@@ -63,9 +63,9 @@ Cwire_vbp vbp vss 15f
 * outputs and the 30 fF route to S2, which the level above carries. Unlike the bench's source, the copy
 * follows the kit's resistor and MIM corners.
 .subckt source_copy x vss
-XR0 x r1 vss sky130_fd_pr__res_high_po_0p35 l=49.3
+XR0 x r1 vss sky130_fd_pr__res_high_po_0p35 l=49.3 ; four narrow units of 50 kOhm, 200 kOhm as the bench's source
 XR1 r1 r2 vss sky130_fd_pr__res_high_po_0p35 l=49.3
 XR2 r2 r3 vss sky130_fd_pr__res_high_po_0p35 l=49.3
 XR3 r3 vss vss sky130_fd_pr__res_high_po_0p35 l=49.3
-XC x vss sky130_fd_pr__cap_mim_m3_1 w=14.75 l=14.75 mult=1
+XC x vss sky130_fd_pr__cap_mim_m3_1 w=14.75 l=14.75 mult=1 ; about 0.44 pF, the rest of X2's 0.5 pF
 .ends source_copy

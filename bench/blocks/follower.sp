@@ -1,4 +1,5 @@
 follower block bench
+.include bench/fixture.spice
 
 .param cin=10p
 
@@ -32,7 +33,7 @@ Cblock return 0 1
 Vin net in 0
 
 Vout out load 0
-Xload load load 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xload load 0 output_load
 
 * HOLD ASSERTED
 Vheld vheld 0 {vdd}
@@ -43,7 +44,7 @@ Cnetheld netheld returnheld {cin}
 Cblockheld returnheld 0 1
 Vinheld netheld inheld 0
 Voutheld outheld loadheld 0
-Xloadheld loadheld loadheld 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xloadheld loadheld 0 output_load
 
 * POWER-DOWN
 * pbias at vdd and nbias at vss, as the bias block drives them in power-down. hold stays low.
@@ -53,7 +54,7 @@ Rnetoff inoff returnoff 12k
 Cnetoff inoff returnoff {cin}
 Cblockoff returnoff 0 1
 Voutoff outoff loadoff 0
-Xloadoff loadoff loadoff 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xloadoff loadoff 0 output_load
 
 .control
 set num_threads=1

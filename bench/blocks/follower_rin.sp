@@ -1,4 +1,5 @@
 follower input resistance
+.include bench/fixture.spice
 
 .param cin=10p
 
@@ -24,7 +25,7 @@ Cblock return 0 1
 Vin net in 0
 
 Vout out load 0
-Xload load load 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xload load 0 output_load
 
 .control
 set num_threads=1

@@ -248,8 +248,8 @@ At the nominal code 7, C1's centroid lies at (124.3, 61.8) um and C2's at (441.3
 A gradient of 0.1 % per 100 um along that line, which is the worst direction, changes C1/C2 by 0.317 %.
 In the section model at tt this moves the mismatch row by 0.013 dB and the split row by 0.074 deg, and no point of the split between 100 kHz and 2.64 MHz moves by more than 0.091 deg.
 That section is the tt row of records/model/parameters.csv (code 6) with C1 and C2 scaled to code 7 by their MIM area.
-The row holds no shunt, no series resistance of C1 and C2 and no follower inductance, so the same gradient was also applied to a section of ideal parts with the same R1, beta and f0, which gives 0.014 dB and 0.091 deg.
-We take 0.014 dB and 0.091 deg as the bound. Added to the transistor figures above, it gives at most 0.109 dB of mismatch and 1.27 deg of split, against limits of 0.3 dB and 3 deg.
+The row holds no shunt, no series resistance of C1 and C2, no follower inductance and no g2 line (its nominal mismatch reads 0.20 dB where the model bench now reads 0.004 dB, and only the change under the gradient is used), so the same gradient was also applied to a section of ideal parts with the same R1, beta and f0, which gives 0.014 dB and 0.091 deg.
+We take 0.014 dB and 0.091 deg as the bound (`make gradient` on commit fb04e81, records/model/gradient.csv). Added to the transistor figures above, it gives at most 0.109 dB of mismatch and 1.27 deg of split, against limits of 0.3 dB and 3 deg.
 
 Inside one array the gradient cancels to first order.
 The centroids of bits 1 to 3 lie exactly at the centre of the core, and the units in use at code 7 have theirs within 1.8 um (C1) and 2.6 um (C2) of it, because bit 0 sits 14.7 um off centre and the fixed strip has no partner.
@@ -422,11 +422,11 @@ impart_shift_eq cascades two sections of the same drawn cells: its outputs are i
 With order low it is the first-order shifter on iap1 and iap2, with the second section, the drive and the second reference copy off; with order high iap1 and iap2 carry no current.
 It is not drawn yet: its benches simulate the amplifier, the network, follower_core and the bias block as extracted, the inter-stage drive (circuit/drive.spice) and the reference (circuit/reference.spice) from their schematics with estimated wires, and the sequencer from its own routed flow run (build/sequencer_eq).
 
-In order high each of S1's followers switches its output onto an on-chip copy of the bench load (W=13, L=1.6, nf=2, which sits within 6 mV of the bench load's W=10, L=1 at every corner and matches better) from en onwards.
+In order high each of S1's followers switches its output onto an on-chip copy of the bench load (W=13, L=1.6, nf=2, which sat within 6 mV of the bench load's W=10, L=1 at every corner in the drive's block runs while it was sized, not kept, and matches better) from en onwards.
 An nfet mirror of out1's load sinks about 0.56 of it from X2, and an nfet mirror of out2's load, folded through a 16:15 low-voltage cascode pfet mirror with poly degeneration, sources about 0.52 of it into X2, so X2 receives 1.08 H iin and the two bias currents cancel to the mirrors' mismatch with no loop.
 The unequal ratios also take out the 4 to 8 uA by which S1's outputs differ in DC (R2's current), and both cascode gates are made from small branches of out2's path, so the drive has no bias pin and draws nothing while S1's on-chip switches are open.
 X2 also holds the source copy that S2 must see: 200 kOhm of res_high_po to vss and a 14.75 um MIM square, 0.5 pF in all with both mirror outputs and the route.
-The ibias pin's current enters a unit diode in the reference block, and each section's bias block takes a gated 10 uA copy of it; the copies read 1.4 % low at tt and 4.1 % low at ss_cold, which the order-low rows include.
+The ibias pin's current enters a unit diode in the reference block, and each section's bias block takes a gated 10 uA copy of it; each section's bias block receives 9.77, 9.52 and 9.93 uA at tt, ss_cold and ff_hot from the pin's 10 uA, of which the bench's 10 MOhm shunt takes about 0.1 uA (rows eq_reference_1 and eq_reference_2 in the table below), which the order-low rows include.
 
 The sequencer is the same RTL with ORDER_LOGIC set (rtl/sequencer_eq.sv): order has its own two-flop synchronizer, reset only by rst_n, and a mode register loaded while en is low.
 While the two differ the sequencer acts as if wake were low, and then restarts the full count in the new mode; en rises one clock edge later than in impart_shift, so READY follows wake by 2.60 to 2.65 us and an order change by 2.70 to 2.75 us.

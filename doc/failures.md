@@ -294,3 +294,19 @@ The drive keeps attempt 3, and eq_x2_dc_3sigma stays missed at -2.64 to 2.58 uA.
 ## Equalizer: the enabled copies doubled the settling benches
 
 The wake, order and start-up benches first carried an enabled copy of the whole equalizer beside the macro, as the first-order benches do, for the settled response. With two sections and the routed sequencer the wake bench took 7 min 29 s at tt on one core and the order bench would have taken about 12 minutes. They now run the macro alone and take the settled state from an enabled equalizer in a deck of its own, its operating point and its response at 1.32 MHz (bench/eq/settle.py with bench/eq/settled.sp): eq_first_wake at tt then took 4 min 35 s, and eq_wake at tt 7 min 49 s in a full `signoff run` beside other jobs; eq_wake printed 2.50 us at tt in both forms of the bench. The clocked benches also run with KLU, which gave the same waveforms to 0.2 uA in 4 min 3 s against 5 min 28 s (eq_wake's transient deck at tt, both side by side), and the power benches measure over the three input periods from 3.13 us.
+
+## Drive: a cascode bias taken from the fold had a state with no current
+
+The drive's first nfet cascode bias came from pg, the fold's own pfet gate line. In a turn-on transient of the drive alone (scratch runs, not kept) that loop had a stable state with no current: with vbn low the fold's cascode is off, pg sits at vdd and holds vbn low. Both cascode lines now come from small branches of lout2's load (Xbpsink and the vbn stack), which follow S1's on-chip switch and carry nothing while it is open; the drive settled within about 0.1 us of its inputs in the same transient.
+
+## Follower bench: a one-finger copy of the output load
+
+The follower's input-resistance bench (bench/blocks/follower_rin.sp, the row of signoff/follower.toml) and its block bench loaded the output with W=10, L=1 in one finger, while the specification's load is the same device in two fingers (bench/fixture.spice). The finger width puts them in different model bins, so the output level differed. Both benches now take the fixture's output_load. `signoff run signoff/follower.toml` on the mended benches passes with 51.83, 82.29 and 63.02 Ohm at 5 MHz at tt, ss_cold and ff_hot (at most 100 Ohm), against 52.17, 70.36 and 63.29 Ohm with the one-finger load in the CI run of commit fb04e81, and the follower block bench at tt reads 51.88 Ohm and a 49.0 deg loop margin. The whole-circuit benches always used the two-finger load, so no other row moves.
+
+## CI: the equalizer beside impart_shift came within a minute of the limit
+
+The first clean-clone run with both whole configurations (commit e2a55b0) passed in 29 min 25 s: the equalizer's rows took 1,362 s and impart_shift's faults reran its wake bench at three corners while the equalizer's clocked transients still ran, and the build ran one job at a time. `make check` now starts every configuration and the antenna check together, .ci/run builds with `make -j4 all`, and signoff/equalizer.toml lists its clocked transients first so that the longest runs start first. The clean-clone run of fb04e81 then took 24 min 36 s with the same figures.
+
+## Faults: a planted fault caught for the wrong reason on a stale build
+
+While the follower was redrawn, the macro's output-swap fault was checked in a working tree whose sequencer RTL had changed since its last build. The fault's copy reran the flow from the new RTL, and LVS failed on the sequencer's device count rather than on the swapped pins, so the fault read as caught. On a consistent copy LVS fails on the two cascodes wired to the wrong pins, as intended. Faults are judged only from clean clones in CI, where every view is built from the committed sources.
