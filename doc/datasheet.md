@@ -102,7 +102,7 @@ Above 2.64 MHz the split error grows to about 4.5 degrees at 10 MHz at ff_hot, o
 Beyond the three corners, the ac and stability benches and each block's bench ran once at six crossings of the specification's ranges (slow devices at 85 C with high and with low R and C, slow devices at -40 C with low R and C, fast devices at -40 C with low and with high R and C, and fast devices at 85 C with 1.62 V), all with the four drawn blocks extracted.
 Every ac and stability row holds there: f0 within 1.19 % at codes 1 to 13, ripple within 0.21 dB, split within 1.46 deg, and phase margins of at least 60.6 deg on cf1 and 72.0 deg on cf2.
 The equalizer's ac bench (order high) holds its rows there too: f0 within 1.29 %, ripple within 0.24 dB, ieq2's phase within 4.50 deg of -4 atan(f/f0) (ss_hot_rc_low, against 5 deg) and split within 1.44 deg.
-The figures are in doc/crossings.md (`make crossings` on commit fb04e81).
+The figures are in doc/crossings.md (`make crossings` on commit fb04e81, and the follower block bench again on commit c81c6ee, once it took the specification's two-finger load; the other benches and circuits are the same in both).
 
 ## Trim
 
