@@ -423,13 +423,13 @@ With order low it is the first-order shifter on iap1 and iap2, with the second s
 It is not drawn yet: its benches simulate the amplifier, the network, follower_core and the bias block as extracted, the inter-stage drive (circuit/drive.spice) and the reference (circuit/reference.spice) from their schematics with estimated wires, and the sequencer from its own routed flow run (build/sequencer_eq).
 
 In order high each of S1's followers switches its output onto an on-chip copy of the bench load (W=13, L=1.6, nf=2, which sat within 6 mV of the bench load's W=10, L=1 at every corner in the drive's block runs while it was sized, not kept, and matches better) from en onwards.
-An nfet mirror of out1's load sinks about 0.56 of it from X2, and an nfet mirror of out2's load, folded through a 16:15 low-voltage cascode pfet mirror with poly degeneration, sources about 0.52 of it into X2, so X2 receives 1.08 H iin and the two bias currents cancel to the mirrors' mismatch with no loop.
-The unequal ratios also take out the 4 to 8 uA by which S1's outputs differ in DC (R2's current), and both cascode gates are made from small branches of out2's path, so the drive has no bias pin and draws nothing while S1's on-chip switches are open.
+An nfet mirror of out1's load sinks about 0.56 of it from X2, and an nfet mirror of out2's load, folded through a 16:15 low-voltage cascode pfet mirror with poly degeneration, sources about 0.52 of it into X2 (k1 = 0.556 and k2 = 0.520 at tt, drive_block in the run of the table below), so X2 receives 1.08 H iin and the two bias currents cancel to the mirrors' mismatch with no loop.
+The unequal ratios also take out the 3.9 to 8.1 uA by which S1's outputs differ in DC (R2's current, `make dr_runs` on commit fb04e81), and both cascode gates are made from small branches of out2's path, so the drive has no bias pin and draws nothing while S1's on-chip switches are open.
 X2 also holds the source copy that S2 must see: 200 kOhm of res_high_po to vss and a 14.75 um MIM square, 0.5 pF in all with both mirror outputs and the route.
 The ibias pin's current enters a unit diode in the reference block, and each section's bias block takes a gated 10 uA copy of it; each section's bias block receives 9.77, 9.52 and 9.93 uA at tt, ss_cold and ff_hot from the pin's 10 uA, of which the bench's 10 MOhm shunt takes about 0.1 uA (rows eq_reference_1 and eq_reference_2 in the table below), which the order-low rows include.
 
 The sequencer is the same RTL with ORDER_LOGIC set (rtl/sequencer_eq.sv): order has its own two-flop synchronizer, reset only by rst_n, and a mode register loaded while en is low.
-While the two differ the sequencer acts as if wake were low, and then restarts the full count in the new mode; en rises one clock edge later than in impart_shift, so READY follows wake by 2.60 to 2.65 us and an order change by 2.70 to 2.75 us.
+While the two differ the sequencer acts as if wake were low, and then restarts the full count in the new mode; en rises one clock edge later than in impart_shift, so by the count READY follows wake by 2.60 to 2.65 us and an order change by 2.70 to 2.75 us, depending on the clock phase (eq_wake and eq_order read 2.647 and 2.747 us at tt in the run of the table below).
 It decodes each follower's three switch gates from registers: in order low S1's pin switches close after hold and S2's dump switches stay closed, in order high S1's on-chip switches close from en onwards and S2's pin switches after hold, and in power-down every dump switch is closed.
 Its self-checking bench (bench/logic/seq_eq_bench.py) checks all nine outputs against a reference model at every edge in both orders, with order changes during hold, after ready and shorter than a clock cycle, on the RTL and the routed netlist, and a reset test covers every output.
 
@@ -437,7 +437,7 @@ Its self-checking bench (bench/logic/seq_eq_bench.py) checks all nine outputs ag
 |---|---|---|
 | order | digital in, vdd levels | low: first order on iap1 and iap2; high: second order on ieq1 and ieq2 |
 | ieq1, ieq2 | current out, into a diode-connected NMOS | -H^2 iin and H^2 iin on their bias in order high; no current in order low |
-| the others | | as impart_shift's; ibias sits at 0.95 to 0.98 V on the reference block's unit diode |
+| the others | | as impart_shift's; ibias sits at 0.95 to 0.98 V on the reference block's unit diode (reference_block, pin_v, at the three corners) |
 
 ![Equalizer response at the three corners against the ideal second-order all-pass](eq_response.png)
 
