@@ -190,7 +190,7 @@ Every case now has a test or a run; the figures quoted are from the runs named.
    * - DR-33
      - A follower cannot drive the second section's input X2. X2 sits at S2's follower level, the level of S1's follower inputs, so S1's follower cascode (W=120, L=0.15, about 80 to 100 mV to saturate) would keep 0 +-20 mV across it while X2 swings 80 to 90 mV at 100 kHz.
      - high
-     - S1's outputs end in on-chip copies of the bench load (W=10, L=1, nf=2) through each follower's own on-chip switch, and the drive block (circuit/drive.spice) feeds X2 from cascoded mirrors of both loads: an nfet mirror of out1 sinks 0.59 of it, an nfet mirror of out2 folded through a 16:15 degenerated pfet mirror sources about 0.52 of it.
+     - S1's outputs end in on-chip copies of the bench load (W=10, L=1, nf=2) through each follower's own on-chip switch, and the drive block (circuit/drive.spice) feeds X2 from cascoded mirrors of both loads: an nfet mirror of out1 at 0.59 of the load's width sinks 0.556 of it, and an nfet mirror of out2 folded through a 16:15 degenerated pfet mirror sources 0.520 of it (drive_block at tt in the CI run of commit fb04e81).
      - ``drive_block`` (row eq_mirror_margin, the mirrors' margin over saturation at ss_cold and ff_hot), ``eq_ac``, ``eq_tran`` at three corners.
    * - DR-34
      - One hold for every output switch leaves a diode on X2. The dump load during hold and the pin's load after it would sit in parallel with X2 (about 3.4 kOhm against S2's 6.4 to 9 kOhm), and ieq would drop 9 to 11 dB.
