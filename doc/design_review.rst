@@ -222,3 +222,8 @@ Every case now has a test or a run; the figures quoted are from the runs named.
      - high
      - The ibias pin's current enters a unit diode of its own, and each section's bias block takes a gated copy of it (circuit/reference.spice: diode, two copies and two dummies in one array of the nbias unit, so that a drawn cell keeps them matched). An independent reviewer worked the change through before it was adopted, in ngspice runs of the two sections' bias blocks and followers with an ideal sequencer and capacitors in place of the amplifier and network (not kept): settling, power, the pin, accuracy at ss_cold (each copy 4.1% low), start-up, power-down and the two copies' mismatch (S2 against S1 reference, sigma 3.4% against 2.6% chained, 200 samples at tt), and asked for corrected power figures (40 uA for the two copies, 13 uA more than the chained build at tt), the first-order rows on the new S1, a check of S1 against S2 f0 and a single array.
      - ``eq_wake`` (2.50, 2.46 and 2.54 us at tt, ss_cold and ff_hot in the CI run of commit fb04e81), ``eq_first_wake``, ``eq_pd``, ``eq_power``, ``eq_first_power``, ``eq_first_ac`` at three corners; ``reference_block``; the project's stretch row eq_sections_f0 over 30 samples (missed, in signoff/pending).
+   * - DR-40
+     - Unstated: clk stopped in power-down, the fixture's load, rst_n or wake low at power-up, clk at most 20 MHz, trim at operating conditions, source range at ss_cold.
+     - medium
+     - Stated in datasheet and README.
+     - One-off runs (doc/failures.md).

@@ -164,7 +164,7 @@ The sequencer is the same RTL with its order logic switched on by a parameter: o
 |---|---|---|
 | iin, iap1, iap2, ibias, t0 to t3, clk, rst_n, wake, ready, vdd, vss | | as impart_shift's |
 | order | digital in, vdd levels | low: first order on iap1 and iap2; high: second order on ieq1 and ieq2 |
-| ieq1, ieq2 | current out, into a diode-connected NMOS | -H^2 iin and H^2 iin on their bias in order high; no current in order low |
+| ieq1, ieq2 | current out, into a diode-connected NMOS mirror input of the fixture's size, as iap1 and iap2 | -H^2 iin and H^2 iin on their bias in order high; no current in order low |
 
 | Control | order low | order high |
 |---|---|---|
@@ -240,11 +240,11 @@ The macro is 556.79 by 589.645 um, its origin at the lower-left corner. Layers a
 |---|---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | one supply for the analog blocks and the sequencer | met4, left edge, 6 um each (vdd at y 404.8 to 410.8, vss at y 397.8 to 403.8) |
 | iin | current in | X near one M1 gate-source voltage | excitation current, from 200 kOhm in parallel with 0.5 pF; the source's 200 kOhm must return to vss at DC, because the macro feeds X the 3.75 uA that it draws | met5, top edge, x 249.5 to 251.1 |
-| iap1, iap2 | current out | into a diode-connected NMOS | 76 to 104 uA of bias over the corners (`make dr_runs` on commit fb04e81) plus the all-pass signal, sourced by the macro; valid only once ready is high | met3, bottom edge, x 223.9 to 224.3 and 338.3 to 338.7 |
+| iap1, iap2 | current out | into a diode-connected NMOS mirror input of the fixture's size (nfet_01v8, W = 10 um, L = 1 um, two fingers); at ss_cold a wider one (W = 20 um) pulls the pins low enough that the ripple row fails | 76 to 104 uA of bias over the corners (`make dr_runs` on commit fb04e81) plus the all-pass signal, sourced by the macro; valid only once ready is high | met3, bottom edge, x 223.9 to 224.3 and 338.3 to 338.7 |
 | ibias | current in | about 0.98 V at tt, 0.94 to 1.02 V over the corners and crossings (bias block bench) | 10 uA reference, sunk by the macro; it must be valid no later than 200 ns after the wake rise | met4, left edge, y 426.1 to 426.6 |
 | t0 to t3 | digital in | vdd levels, static | binary trim code of the C1 and C2 banks (t3 is the MSB); a higher code lowers f0 | met4, left edge, y 420.1 to 425.1 at 1.5 um pitch |
-| clk | digital in | 20 MHz | sequencer clock; it may stop in power-down | met2, bottom edge, x 19.1 to 19.4 |
-| rst_n | digital in | active low | asynchronous reset of the sequencer | met2, bottom edge, x 29.3 to 29.6 |
+| clk | digital in | 20 MHz, no faster | sequencer clock; it must be stopped in power-down, because the power-down current row holds only with clk stopped and fails with the 20 MHz clock running | met2, bottom edge, x 19.1 to 19.4 |
+| rst_n | digital in | active low | asynchronous reset of the sequencer; rst_n or wake must be low while vdd rises, because the sequencer has no power-on reset and can otherwise start with ready high and the outputs not working | met2, bottom edge, x 29.3 to 29.6 |
 | wake | digital in | asynchronous | high requests operation, low is power-down | met2, bottom edge, x 39.4 to 39.7 |
 | ready | digital out | | high once both outputs have settled | met2, bottom edge, x 49.5 to 49.8 |
 
@@ -256,6 +256,7 @@ At hold release each output steps from its dump load to the pin, with a transien
 
 wake's rise passes a two-flop synchronizer, which raises en.
 The sequencer releases hold 30 clock cycles after en and raises ready 50 cycles after en, so READY comes 2.55 to 2.65 us after the wake rise, depending on the clock phase.
+The clock must run no faster than 20 MHz: a faster clock can raise ready before the outputs settle on slow devices at 85 C and 1.62 V. A slower one delays hold release and ready in proportion to its period.
 wake low or rst_n low clears the synchronizer, the counter, en and ready and sets hold at once, with no clock edge.
 While hold is high each follower's output current goes to an internal dump load and iap1 and iap2 carry no signal.
 While hold is high, switches also bypass the resistors of the followers' bias-line filters (pbias 50 kHz, nbias 510 kHz), so the lines settle within the hold time and are filtered once hold falls.

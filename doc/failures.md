@@ -310,3 +310,16 @@ The first clean-clone run with both whole configurations (commit e2a55b0) passed
 ## Faults: a planted fault caught for the wrong reason on a stale build
 
 While the follower was redrawn, the macro's output-swap fault was checked in a working tree whose sequencer RTL had changed since its last build. The fault's copy reran the flow from the new RTL, and LVS failed on the sequencer's device count rather than on the swapped pins, so the fault read as caught. On a consistent copy LVS fails on the two cascodes wired to the wrong pins, as intended. Faults are judged only from clean clones in CI, where every view is built from the committed sources.
+
+## Datasheet: conditions of use that the rows assume were not stated
+
+Every row is met under the conditions of the specification's benches, but the pin tables and sections left some of them out, and one-off runs outside the benches (not kept) showed the macro failing where a reader would have taken the looser reading:
+- The pin tables said that clk "may stop" in power-down. Wake low clears the sequencer's flops but does not gate its clock, so with clk running the clock tree and flops keep switching: 7.48 uA at tt and 8.9 uA at ff_hot on the extracted macro, against the 1 uA row; the pd bench stops clk one edge after the wake fall, as the architecture's budget assumes.
+- The pin tables said that iap1 and iap2 go into "a diode-connected NMOS", with no size. A diode-connected nfet_01v8 of W = 20 um, L = 1 um, two fingers, holds the pins at about 0.79 V at ss_cold, 8 mV above cf1, so the output cascode runs in triode, follower 1's loop loses its gain and ripple_ap1 reads -1.53 dB.
+- The sequencer has no power-on reset. With wake and rst_n high through a 1 us supply ramp at tt the flops came up with ready high and hold low, and the outputs had not settled 10 us later.
+- On slow devices at 85 C and 1.62 V with R and C high the outputs settle 50 ns before READY at 20 MHz; at 21 MHz READY rose 8 ns before they settled.
+- The trim section did not say that the code is chosen at the operating supply and temperature; a code chosen at 27 C and held left f0 5.09 % low on ss at 85 C and 1.62 V.
+- The limits of use gave a source range that the model's own source table contradicts at ss_cold (-0.52 dB at 1 MOhm) and at ff_hot; on transistors at ss_cold Iap1's ripple read -0.53 dB with 500 kOhm and -0.61 dB with 1 MOhm.
+- The distortion section said that the THD rises about 6 dB for each doubling of the input. Iap2's THD on transistors rose 7 to 8 dB from 5 to 10 uA peak and 10 to 12 dB from 10 to 20 uA at tt and ss_cold; the sentence is gone.
+
+Fix: the pin tables, Operation, Power, Trim, Distortion and Limits of use now state the conditions. No circuit changed. Gating clk with wake inside the sequencer, or a power-on reset, would remove the first and third conditions; neither is built.
