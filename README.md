@@ -256,7 +256,7 @@ At hold release each output steps from its dump load to the pin, with a transien
 
 wake's rise passes a two-flop synchronizer, which raises en.
 The sequencer releases hold 30 clock cycles after en and raises ready 50 cycles after en, so READY comes 2.55 to 2.65 us after the wake rise, depending on the clock phase.
-The clock must run no faster than 20 MHz: a faster clock can raise ready before the outputs settle on slow devices at 85 C and 1.62 V. A slower one delays hold release and ready in proportion to its period.
+The clock must run no faster than 20 MHz: a faster clock can raise ready before the outputs settle on slow devices at 85 C and 1.62 V. A slower one delays hold release and ready in proportion to its period, and the wake row's 3 us is given for the 20 MHz clock only.
 wake low or rst_n low clears the synchronizer, the counter, en and ready and sets hold at once, with no clock edge.
 While hold is high each follower's output current goes to an internal dump load and iap1 and iap2 carry no signal.
 While hold is high, switches also bypass the resistors of the followers' bias-line filters (pbias 50 kHz, nbias 510 kHz), so the lines settle within the hold time and are filtered once hold falls.

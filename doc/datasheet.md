@@ -30,7 +30,7 @@ A second macro, impart_shift_eq, cascades two sections of the same cells into a 
 
 A rising wake passes a two-flop synchronizer and raises en, which starts the bias block.
 The sequencer releases hold 30 clock cycles after en and raises ready 50 cycles after en, so READY follows the wake rise by 2.55 to 2.65 us, depending on the clock phase.
-The clock must run no faster than 20 MHz: a faster clock can raise ready before the outputs settle on slow devices at 85 C and 1.62 V. A slower one delays hold release and ready in proportion to its period.
+The clock must run no faster than 20 MHz: a faster clock can raise ready before the outputs settle on slow devices at 85 C and 1.62 V. A slower one delays hold release and ready in proportion to its period, and the wake row's 3 us is given for the 20 MHz clock only.
 While hold is high each follower's output goes to an internal dump load, and switches bypass the filter resistors of the followers' bias lines so that the lines settle within the hold time.
 wake low or rst_n low clears the sequencer at once, without a clock edge, and the macro returns to power-down.
 
